@@ -1,0 +1,54 @@
+sparam: S-parameters and Rollett mu at the quiescent point
+
+.include $ROOT/circuits/mekra_trap.spice
+.include $ROOT/benches/supplies.inc
+
+* 50 ohm ports at RFIN and RFOUT
+vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
+vport2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+
+.param run_time = 9u
+.include $ROOT/benches/startup.inc
+.include $ROOT/benches/code_search.inc
+
+.control
+resume
+
+* Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
+optran 0 0 0 10n 10u 0
+
+* sweep 0.1 to 30 GHz and compute mu
+sp dec 50 100meg 30g
+let s11 = s_1_1
+let s12 = s_1_2
+let s21 = s_2_1
+let s22 = s_2_2
+let delta = s11*s22 - s12*s21
+let s11_conj = real(s11) - j(imag(s11))
+let mu = (1 - mag(s11)^2)/(mag(s22 - delta*s11_conj) + mag(s12*s21))
+let mu_min = vecmin(mu)
+let index = 0
+let at_min = 0
+while index < length(mu)
+  if mu[index] = mu_min
+    let at_min = index
+  end
+  let index = index + 1
+end
+let mu_min_ghz = real(frequency[at_min])/1e9
+echo "mu_min = $&mu_min"
+echo "mu_min_ghz = $&mu_min_ghz"
+
+* spot values at f0
+sp lin 1 2.44g 2.44g
+let s11_db = db(s_1_1)
+let s21_db = db(s_2_1)
+let s22_db = db(s_2_2)
+echo "s11_db = $&s11_db"
+echo "s21_db = $&s21_db"
+echo "s22_db = $&s22_db"
+shell sh $ROOT/benches/cpu_time.sh
+.endc
+.end
