@@ -19,17 +19,19 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opo
 
 .control
 resume
+delete all
 
 * Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
 optran 0 0 0 10n 10u 0
 
 * inject voltage, then current
+* The two sweeps land in the plots ac1 and ac2, because the start-up transient made the only plot before them.
 ac dec 20 1k 1g
-let tv = -v(opout)/v(bline)
 alter vinject acmag=0
 alter iinject acmag=1
 ac dec 20 1k 1g
-let ti = -i(vinject)/(1 + i(vinject))
+let tv = -ac1.v(opout)/ac1.v(bline)
+let ti = -ac2.i(vinject)/(1 + ac2.i(vinject))
 
 * combine the two injections
 let gain = (tv*ti - 1)/(tv + ti + 2)

@@ -1,6 +1,7 @@
 * Transmit record
 
 * Hand the supplies, the drive and the bias nodes to the measurement script.
+* A deck may name more vectors in the variable record_extra.
 .control
 let icc = -i(vcc)
 let idd = -i(vdd)
@@ -16,6 +17,6 @@ let src = v(src)
 let amp = v(amp)
 set wr_singlescale
 set wr_vecnames
-wrdata transmit.dat amp src rfin rfout bline vb2 q1c col icc idd iddl iiref vcc vdd vddl viref
+wrdata transmit.dat amp src rfin rfout bline vb2 q1c col icc idd iddl iiref vcc vdd vddl viref $record_extra
 shell sh $ROOT/benches/cpu_time.sh
 .endc

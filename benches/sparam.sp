@@ -15,9 +15,15 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mek
 
 .control
 resume
+delete all
 
 * Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
 optran 0 0 0 10n 10u 0
+op
+let op_bline = v(xdut.bline)
+let op_icc = -i(vcc)
+echo "op_bline_v = $&op_bline"
+echo "op_icc_a = $&op_icc"
 
 * sweep 0.1 to 30 GHz and compute mu
 sp dec 50 100meg 30g

@@ -27,6 +27,7 @@ let bline = v(xdut.bline)
 let vb2 = v(xdut.xsplit.vb2)
 let q1c = v(xdut.xsplit.xcore.xfinger01.mid)
 let col = v(xdut.xsplit.col)
+set record_extra = " "
 .endc
 
 .include $ROOT/benches/record.inc

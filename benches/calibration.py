@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Calibration measurements."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from transmit import MeasureError, need, read_table
+
+CLOCK_PERIOD = 1e-6
+LSB_SHARE = 0.01
+UNTRIMMED_WINDOW = (0.6e-6, 0.1e-6)
+TRIMMED_DELAY = 0.3e-6
+
+
+def rising(time, values, threshold):
+    """Times at which values cross threshold upwards, interpolated between samples."""
+    above = values > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def window_mean(time, values, start, stop):
+    chosen = (time >= start) & (time <= stop)
+    if np.count_nonzero(chosen) < 2:
+        raise MeasureError(f"no samples between {start:.3g} and {stop:.3g} s")
+    return float(np.mean(values[chosen]))
+
+
+def measure(table):
+    need(table, "time", "icc", "clk", "cal_en", "cal_done", "sense", "ref", "vdd", "vddl")
+    time = table["time"]
+    threshold = float(np.max(table["vddl"])) / 2
+
+    enables = rising(time, table["cal_en"], threshold)
+    if len(enables) != 1:
+        raise MeasureError(f"expected one enable edge, found {len(enables)}")
+    enable = enables[0]
+    done = rising(time, table["cal_done"], threshold)
+    done = done[done > enable]
+    if len(done) == 0:
+        raise MeasureError("CAL_DONE never rose after the enable")
+    done = done[0]
+    edges = rising(time, table["clk"], threshold)
+    cycles = int(np.count_nonzero((edges > enable) & (edges <= done)))
+
+    figures = {
+        "iq_untrimmed_ma": 1e3 * window_mean(time, table["icc"], enable - UNTRIMMED_WINDOW[0],
+                                             enable - UNTRIMMED_WINDOW[1]),
+        "cycles": cycles,
+    }
+    if time[-1] - done < 2 * TRIMMED_DELAY:
+        raise MeasureError("the record ends too soon after CAL_DONE to read the trimmed current")
+    figures["iq_ma"] = 1e3 * window_mean(time, table["icc"], done + TRIMMED_DELAY, time[-1])
+
+    # Judge the settling over the last quarter of every cycle of the search
+    difference = table["sense"] - table["ref"]
+    lsb = LSB_SHARE * window_mean(time, table["vdd"] - table["ref"], enable, done)
+    worst = 0.0
+    search = edges[(edges > enable) & (edges < done)]
+    for edge in search:
+        chosen = (time >= edge + 0.75 * CLOCK_PERIOD) & (time <= edge + CLOCK_PERIOD)
+        if np.count_nonzero(chosen) < 2:
+            raise MeasureError(f"too few samples in the cycle after {edge:.3g} s")
+        worst = max(worst, float(np.ptp(difference[chosen])))
+    if len(search) == 0:
+        raise MeasureError("no clock edge between the enable and CAL_DONE")
+    figures["settle_lsb"] = worst / lsb
+
+    bits = [f"code{bit}" for bit in range(6)]
+    if all(name in table for name in bits):
+        figures["code"] = sum(1 << bit for bit, name in enumerate(bits) if table[name][-1] > threshold)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Calibration figures from the trim record")
+    parser.add_argument("--data", default="trim.dat")
+    args = parser.parse_args(argv)
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
+    print(f"reading {path}")
+    try:
+        figures = measure(read_table(path))
+    except MeasureError as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        print(f"calibration: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
