@@ -1,7 +1,7 @@
 loop: Q1 bias loop gain by double injection
 
 .include $ROOT/circuits/mekra_trap.spice
-.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/supplies_dc.inc
 
 * terminated RF ports
 rsource RFIN 0 50
@@ -23,9 +23,18 @@ delete all
 
 * Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
 optran 0 0 0 10n 10u 0
+op
+
+* refuse an operating point with the bank off
+let iq_ma = -i(vcc)*1e3
+echo "iq_ma = $&iq_ma"
+if iq_ma < 1
+  echo "loop: the bank draws under 1 mA at the operating point"
+  quit 1
+end
 
 * inject voltage, then current
-* The two sweeps land in the plots ac1 and ac2, because the start-up transient made the only plot before them.
+* The two sweeps land in the plots ac1 and ac2, after the start-up transient and the operating point.
 ac dec 20 1k 1g
 alter vinject acmag=0
 alter iinject acmag=1

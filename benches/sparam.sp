@@ -1,7 +1,7 @@
 sparam: S-parameters and Rollett mu at the quiescent point
 
 .include $ROOT/circuits/mekra_trap.spice
-.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/supplies_dc.inc
 
 * 50 ohm ports at RFIN and RFOUT
 vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
@@ -20,10 +20,14 @@ delete all
 * Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
 optran 0 0 0 10n 10u 0
 op
-let op_bline = v(xdut.bline)
-let op_icc = -i(vcc)
-echo "op_bline_v = $&op_bline"
-echo "op_icc_a = $&op_icc"
+
+* refuse an operating point with the bank off
+let iq_ma = -i(vcc)*1e3
+echo "iq_ma = $&iq_ma"
+if iq_ma < 1
+  echo "sparam: the bank draws under 1 mA at the operating point"
+  quit 1
+end
 
 * sweep 0.1 to 30 GHz and compute mu
 sp dec 50 100meg 30g
