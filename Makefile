@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 CONFIG := signoff/mekra_trap.toml
 BUILD := build
 
-.PHONY: all logic network powerup signoff test clean
+.PHONY: all logic network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
 
 all: logic
 
@@ -32,6 +32,29 @@ test: all
 	SIGNOFF_DIR=$(BUILD)/logic/bench bash benches/logic.sh
 	grep -qx 'failures = 0' $(BUILD)/logic/bench/sar_tb.log
 	grep -qx 'unknown_outputs = 0' $(BUILD)/logic/bench/sar_tb.log
+
+# Design-review decks, one corner each (doc/design_review.rst)
+REVIEW := $(BUILD)/review
+review: review-dac-step review-trim-residue review-trim-1meg review-tx-continued
+
+review-dac-step: all
+	python3 benches/review/run.py benches/review/dac_step.sp $(REVIEW)/dac_step_tt --corner tt
+	SIGNOFF_DIR=$(REVIEW)/dac_step_tt python3 benches/review/dac_step.py
+	python3 benches/review/run.py benches/review/dac_step.sp $(REVIEW)/dac_step_fast_hot --corner fast_hot
+	SIGNOFF_DIR=$(REVIEW)/dac_step_fast_hot python3 benches/review/dac_step.py
+
+review-trim-residue: all
+	python3 benches/review/run.py benches/review/trim_residue.sp $(REVIEW)/trim_residue --corner tt
+	SIGNOFF_DIR=$(REVIEW)/trim_residue python3 benches/review/residue.py
+
+review-trim-1meg: all
+	python3 benches/review/run.py benches/review/trim_1meg.sp $(REVIEW)/trim_1meg --corner tt
+	SIGNOFF_DIR=$(REVIEW)/trim_1meg python3 benches/calibration.py
+
+# about 80 minutes of one core
+review-tx-continued: all
+	python3 benches/review/run.py benches/review/tx_continued.sp $(REVIEW)/tx_continued --corner tt
+	SIGNOFF_DIR=$(REVIEW)/tx_continued python3 benches/review/continued.py
 
 clean:
 	rm -rf $(BUILD)

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from transmit import MeasureError, need, read_table
+from transmit import MeasureError, need, read_table, run
 
 CLOCK_PERIOD = 1e-6
 LSB_SHARE = 0.01
@@ -81,17 +81,7 @@ def main(argv=None):
     parser.add_argument("--data", default="trim.dat")
     args = parser.parse_args(argv)
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data)
-    print(f"reading {path}")
-    try:
-        figures = measure(read_table(path))
-    except MeasureError as error:
-        print(f"calibration: {error}", file=sys.stderr)
-        print(f"calibration: {error}")
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run("calibration", measure, os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data))
 
 
 if __name__ == "__main__":

@@ -21,8 +21,8 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opo
 resume
 delete all
 
-* Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
-optran 0 0 0 10n 10u 0
+* Take the operating point by Newton from the end of the start-up transient. From zero, Newton and gmin
+* stepping fail on this macro, and a transient operating point (optran) failed at some corners and step sizes.
 op
 
 * refuse an operating point with the bank off
@@ -32,6 +32,20 @@ if iq_ma < 1
   echo "loop: the bank draws under 1 mA at the operating point"
   quit 1
 end
+
+* operating point of the loop: the bias line, the replica's V_CE, the op-amp's headroom and the DAC's
+let bline_v = v(bline)
+let rep_vce_v = v(xdut.rep_c)
+let pair_vds = @n.xdut.xopamp.xm1.nsg13_hv_nmos[vds]
+let pair_vdsat = @n.xdut.xopamp.xm1.nsg13_hv_nmos[vdss]
+let pair_margin_v = pair_vds - pair_vdsat
+let tail_margin_v = @n.xdut.xopamp.xmt1.nsg13_hv_nmos[vds] - @n.xdut.xopamp.xmt1.nsg13_hv_nmos[vdss]
+let dac_margin_v = abs(@n.xdut.xdac.xmf0.nsg13_hv_pmos[vds]) - abs(@n.xdut.xdac.xmf0.nsg13_hv_pmos[vdss])
+echo "bline_v = $&bline_v"
+echo "dac_margin_v = $&dac_margin_v"
+echo "rep_vce_v = $&rep_vce_v"
+echo "pair_margin_v = $&pair_margin_v"
+echo "tail_margin_v = $&tail_margin_v"
 
 * inject voltage, then current
 * The two sweeps land in the plots ac1 and ac2, after the start-up transient and the operating point.

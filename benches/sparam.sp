@@ -17,8 +17,8 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mek
 resume
 delete all
 
-* Take the operating point by a 10 us transient from zero, because Newton and gmin stepping fail on this macro.
-optran 0 0 0 10n 10u 0
+* Take the operating point by Newton from the end of the start-up transient. From zero, Newton and gmin
+* stepping fail on this macro, and a transient operating point (optran) failed at some corners and step sizes.
 op
 
 * refuse an operating point with the bank off

@@ -12,7 +12,9 @@ F0 = 2.44e9
 LOAD_OHM = 50.0
 SOURCE_OHM = 50.0
 WINDOW_PERIODS = 10
-LOOP_TAU_S = 50e-9
+# Slowest loop time constant of the transmit corners: 2.69 MHz of crossover at fast_hot, 85 C and 2.2 V
+# (loop bench), rounded up
+LOOP_TAU_S = 60e-9
 
 # Settled-envelope rule between two windows at least three loop time constants apart
 POUT_TOL_DB = 0.05
@@ -274,7 +276,7 @@ def measure_stress(table, loop_tau):
         for name in ("bline", "vb2"):
             if name in quiescent:
                 figures[f"{name}_shift_mv"] = 1e3 * (step[name] - quiescent[name])
-    for name in ("ib_opamp", "ib_q2"):
+    for name in ("ib_opamp", "ib_q1", "ib_q2"):
         if name in table:
             figures[f"{name}_ma"] = 1e3 * mean(time, table[name], start, stop)
     return figures
@@ -315,20 +317,23 @@ def main(argv=None):
     parser.add_argument("--iq-window", type=float, nargs=2, default=(5.06, 5.94))
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, args.data)
+    if args.bench == "tx":
+        measure = lambda table: measure_tx(table, args.loop_tau)  # noqa: E731
+    elif args.bench == "stress":
+        measure = lambda table: measure_stress(table, args.loop_tau)  # noqa: E731
+    else:
+        measure = lambda table: measure_powerup(table, args.loop_tau, *args.iq_window)  # noqa: E731
+    return run("transmit", measure, os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.data))
+
+
+def run(script, measure, path):
+    """Print the figures that measure takes from the record at path; 1 and no figure on any error."""
     print(f"reading {path}")
     try:
-        table = read_table(path)
-        if args.bench == "tx":
-            figures = measure_tx(table, args.loop_tau)
-        elif args.bench == "stress":
-            figures = measure_stress(table, args.loop_tau)
-        else:
-            figures = measure_powerup(table, args.loop_tau, *args.iq_window)
+        figures = measure(read_table(path))
     except MeasureError as error:
-        print(f"transmit: {error}", file=sys.stderr)
-        print(f"transmit: {error}")
+        print(f"{script}: {error}", file=sys.stderr)
+        print(f"{script}: {error}")
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

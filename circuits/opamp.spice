@@ -5,9 +5,9 @@
 * mirror the bias current
 xmb ibias ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 10 uA diode, low density keeps the tails saturated at 1.8 V
 xmbp pbias ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 10 uA into the PMOS diode
-xmpb pbias pbias vdd vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; PMOS reference diode
+xmpb pbias pbias vdd vdd sg13_hv_pmos w=24u l=1u ng=3 as=8.16p ad=8.16p ps=50.04u pd=50.04u ; PMOS reference diode, 1:7 to the fold source
 xmbc pcas ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 10 uA for the cascode gate
-xmpc pcas pcas vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.7u pd=4.7u ; weak diode sets the cascode gate low
+xmpc pcas pcas vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sets the cascode gate about 0.45 V of overdrive below VDD, so the fold source keeps 0.3 V at slow, 85 C and 1.8 V
 
 * steer the split tail
 xmt1 s1 ibias vss vss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=8.16p ps=49u pd=49u ; 30 uA tail half
@@ -17,8 +17,8 @@ xm2 vdd inn s2 vss sg13_hv_nmos w=40u l=1u ng=4 as=13.6p ad=13.6p ps=83u pd=83u 
 xrs s1 s2 vss rppd w=1u l=19u b=0 ; 5 kohm degeneration sets the quiescent transconductance
 
 * fold the input current
-xmp fold pbias vdd vdd sg13_hv_pmos w=56u l=1u ng=4 as=19p ad=19p ps=115u pd=115u ; 70 uA, above the full tail
-xmcas gate pcas fold vdd sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=6.8p ps=42u pd=42u ; folding cascode
+xmp fold pbias vdd vdd sg13_hv_pmos w=168u l=1u ng=12 as=57.1p ad=57.1p ps=344.2u pd=344.2u ; 70 uA, above the full tail; wide for 0.18 V of V_DSsat
+xmcas gate pcas fold vdd sg13_hv_pmos w=80u l=0.5u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u ; folding cascode, wide for 0.17 V of V_DSsat: with the fold source it must fit under the output device's V_SG
 xmn gate ibias vss vss sg13_hv_nmos w=36u l=2u ng=2 as=12.2p ad=12.2p ps=73u pd=73u ; 45 uA, 5 uA over the balanced fold
 
 * expand the output drive

@@ -1,18 +1,144 @@
 Design review
 =============
 
-The plan was reviewed by reading, against the specification, before any circuit existed, and a second
-reading added two cases later. The table keeps every finding with its failing case, its severity, the fix
-taken and the run that covers it, with that run's result. Unless a row says otherwise, a result is from the
-schematic at the typical corner (tt, 2.0 V, 27 °C), from the run named in the last column.
+The plan was reviewed by reading, against the specification, before any circuit existed (findings R1 to
+R13), and a second reading added two cases (S1 and S2). The table keeps every finding with its failing case,
+its severity, the fix taken and the run that covers it, with that run's result. A result is from the
+schematic; none is from an extracted layout, because nothing is drawn yet. Runs named "CI" are the
+sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make review-*`` are
+the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs named
+``signoff sim`` were made with that command while designing. A finding that a run showed still open is
+marked **open**.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 25 8 25 37
+   :widths: 5 25 7 25 38
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covering run and result
-REVIEW_ROWS
+   * - R1
+     - The output trap's coil and capacitor resistance alone sit at RFOUT at the trap resonance, so
+       :math:`|S_{22}| \ge 0.968` and μ ≤ 1.033 at every corner.
+     - fatal
+     - 1.8 Ω of rsil in series with the output trap; L2 and Cb carry the rest of the H2 rejection.
+     - ``make network``: least 1/|S22| 1.109 at 5.01 GHz (cap typ), 1.109 at 4.79 GHz (wcs), 1.109 at
+       5.29 GHz (bcs), so the ceiling on μ is above 1.05. ``signoff sim ... sparam --corner tt``: μ_min 1.093 at
+       5.01 GHz (−40 °C) and 1.123 (85 °C). CI: row mu at every corner, RESULT_MU. H2 at fast_hot: CI row h2,
+       RESULT_H2_FAST.
+   * - R2
+     - With only the collector traps absorbed, RFOUT sits at 38.5 − j20.8 Ω and the collector 23 % low; a
+       damper tank of 1 to 2 nH detunes with cap_cmim.
+     - serious
+     - Named π match; damper tank of 16 nH; collector load 47 Ω ± 5 %; loss budget 0.45 dB.
+     - ``make network``: |Z_col| at f0 47.0 Ω (typ), 45.4 Ω (wcs), 47.6 Ω (bcs), all within 47 Ω ± 5 %. Loss
+       0.53, 0.58 and 0.50 dB: **open**, over the 0.45 dB budget by up to 0.13 dB. CI at slow_hot: row pout
+       RESULT_POUT_SLOW_HOT.
+   * - R3
+     - A five-transistor NMOS-input op-amp cannot pull its output down to the replica's V_BE of 0.77 V.
+     - fatal
+     - NMOS-input folded-cascode op-amp, single stage, with its output on a PMOS device.
+     - Loop bench with operating-point prints, ``signoff sim ... loop --corner tt,fast_hot --at
+       vdd=1.8,2.0,2.2`` (before the fold fix below): bias line held at 0.70 to 0.84 V; input pair 0.81 to
+       1.13 V above V_DS,sat; tails 0.21 to 0.49 V above. The same bench at slow_hot (85 °C, 1.8 V) then found
+       the fold cascode 0.145 V inside triode and 4 dB of loop gain, a fault the finding did not name; widening
+       the fold devices fixed it (doc/failures.rst). After the fix, ``signoff sim ... loop`` at all four
+       corners: bias line 0.70 to 0.84 V, input pair at least 0.90 V and tails at least 0.17 V above
+       V_DS,sat, DC loop gain 39 to 51 dB. Idle and trim at fast_hot: CI, RESULT_FAST_TRIM.
+   * - R4
+     - Under drive the bank's DC base current rises to 0.3 to 1.2 mA; an op-amp that sources 0.3 mA lets the
+       bias line sag.
+     - serious
+     - The op-amp sources up to 3 mA through a fast output device and a slow helper; the Q2 network is a
+       V_BE multiplier fed with 0.6 mA or more.
+     - ``signoff sim ... stress --corner tt`` (2.2 V, 85 °C, +6 dBm, before the fold fix): the op-amp sources
+       0.103 mA and Q1's bases draw 0.090 mA; the bias line moves −0.8 mV. Q2's bases draw 1.02 mA, because Q2
+       saturates, and VB2 sags 117 mV: **open**, against the architecture's 20 mV. tx at tt (0 to +2 dBm):
+       bias line −0.2 mV, VB2 −35 mV. CI stress at slow_cold and fast_hot: RESULT_STRESS_SHIFTS.
+   * - R5
+     - Two high-impedance poles (op-amp output and replica collector) within a factor of two: crossover
+       above 100 MHz with under 10° of margin.
+     - serious
+     - 15 pF Miller capacitor from the replica collector to the bias line in the core.
+     - ``signoff sim ... loop`` at the four corners and −40 and 85 °C: phase margin 61 to 66°, crossover 2.7
+       to 3.5 MHz (Newton operating point). CI: row bias_loop_pm RESULT_PM. trim at tt: settle_lsb 0.017 LSB.
+   * - R6
+     - A voltage break at the op-amp output reads the loop gain 35 dB high, and an L–C break removes the
+       dominant pole.
+     - serious
+     - Tian's double injection at the op-amp output (series voltage, then shunt current).
+     - Loop bench, double injection: 68.0° at 3.13 MHz (tt, −40 °C). Against it, ``make review-dac-step``: a
+       1-LSB DAC step overshoots 3.5 to 3.7 % and settles to 2 % in 112 ns at tt, and 4.0 % and 143 ns at
+       fast_hot, 85 °C, as a loop with about 60 to 65° of margin does. The second small-signal method (a break
+       at the op-amp's input gate) was not run.
+   * - R7
+     - Two back-to-back 10-period windows pass a drift of 1.2 dB still to come with a 100 ns loop.
+     - serious
+     - A figure is taken only when Pout, the bias line, VB2 and every supply's average current hold between
+       two windows three loop time constants apart (180 ns here).
+     - ``make review-tx-continued``: the tx deck at tt with its last plateau held to 3 µs of drive.
+       RESULT_R7. The first tx and stress runs at tt found the rule working: with the windows 285 ns apart the
+       0 dBm step read unsettled (supply current +0.10 %) because the early window lay in the recovery.
+   * - R8
+     - About 0.5 µs of RF a run and 70 to 110 transmit runs a sign-off run cannot close on two cores.
+     - fatal
+     - One tx bench per corner with settled steps; no global step limit in powerup; every bench prints its
+       CPU time.
+     - CPU seconds at tt (``signoff sim``): RESULT_CPU. The whole CI run took RESULT_CI_WALL. **Open**: tx
+       takes about 35 minutes of one core per corner against the architecture's 4, because the accurate
+       transmit figures need trtol=1 (40 steps a period) and 1.25 µs of drive.
+   * - R9
+     - A residue near the threshold leaves an open-loop comparator mid-rail, and the bridge turns that into
+       an unknown code bit.
+     - serious
+     - Preamplifiers and an output stage on the 1.2 V rail; one threshold in the bridge into the logic.
+     - ``make review-trim-residue`` (tt, no mismatch, a 3.48 MΩ resistor across R_ref): last residue
+       0.022 LSB; no unknown output; code 35, as without the resistor.
+   * - R10
+     - A 1 MΩ IREF source, unequal ballast drops and the SAR's one-sided error add up to more than the
+       mismatch budget.
+     - serious
+     - Sliver ballast four times a finger's; IREF from 50 MΩ into a pin below 1 V; R_ref 1.005 times the
+       nominal ratio.
+     - ``signoff sim ... trim --samples 0``: 5.514 mA at tt (+0.25 %) and 5.474 mA at slow_cold (−0.47 %),
+       code 35 both. ``make review-trim-1meg`` (tt): 5.429 mA with a 1 MΩ source, 1.5 % below the 50 MΩ run,
+       same code. CI slow_cold, 16 samples: RESULT_IQ_TRIM.
+   * - R11
+     - The replica's V_CE at 0.75·VDD is 1.65 V at 2.2 V, over the model's 1.6 V, and the DAC has only
+       0.45 V at 1.8 V.
+     - minor
+     - Replica collector at 0.72·VDD; DAC units twice as wide (after the run below).
+     - Loop bench operating point: replica V_CE at most 1.534 V (fast_hot, −40 °C, 2.2 V). At slow_hot
+       (85 °C, 1.8 V) the DAC's fixed source had 0.05 V of margin; with the wider units it has 0.20 V, and
+       at least 0.20 V at every corner run. The model's limit warnings were not switched on.
+   * - R12
+     - A fixed VB2 window cannot follow V_BE over the corners.
+     - minor
+     - Budget Q1's V_CE at the current peak, 0.35 V or more.
+     - tx at tt (before the fold fix): Q1's least V_CE 0.243 V: **open**, under the 0.35 V budget; the rows
+       it serves are met there. CI tx at every corner: RESULT_Q1_VCE.
+   * - R13
+     - With cap_cmim ±10 % the collector traps detune and about 35 dB of H2 rejection is lost.
+     - minor
+     - Budget H2 and H3 at the capacitor corners, with rejection from L2 and Cb.
+     - ``make network``: collector |Z| at 2f0 0.45 (typ), 3.16 (wcs), 3.17 Ω (bcs), at 3f0 0.25, 1.97 and
+       2.81 Ω; H2 transfer −74.1, −49.8 and −48.1 dB; H3 −61.6, −43.2 and −40.7 dB. tx at tt: H2 −60.1 dBc,
+       H3 −60.3 dBc at +8 dBm. CI at slow_hot and fast_hot: RESULT_H2H3.
+   * - S1
+     - A comparator stuck high ends the search at code 63 with Iq near 7.1 mA; the function row still passes
+       on output power, and no row judges the calibrated current away from slow_cold.
+     - serious
+     - powerup prints pout_dbm only when CAL_DONE is high and the calibrated Iq lies within 5.06 to 5.94 mA;
+       the project's own row iq_powerup holds that current at every corner.
+     - tests/test_transmit.py: a record with Iq 7.1 mA or 5.0 mA, or with CAL_DONE low, gives no output
+       power (passes). ``signoff sim ... powerup --corner tt``: CAL_DONE high, Iq 5.514 mA, code 35, Pout
+       12.84 dBm. CI: rows function and iq_powerup at every corner, RESULT_POWERUP.
+   * - S2
+     - Transmit rows are judged on the schematic core, not the extracted one, so a wiring loss in the banks
+       would pass.
+     - serious
+     - Not built yet: once the core is drawn, a configuration of kind analog places the extracted core in
+       the top level for powerup, tx and stress, held to the same transmit limits.
+     - Listed in signoff/pending as extracted_transmit.

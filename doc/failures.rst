@@ -65,11 +65,42 @@ Operating point of the whole macro
 Even with the mirror shifter, Newton iteration, gmin stepping and source stepping still failed at some
 codes, with the self-heating nodes of the HBTs running to NaN. KLU and a 1 GΩ shunt on every node helped at
 some codes and not at others. Every bench therefore starts from zero with the rails ramping over 1 µs, and
-searches the code in that transient. The S-parameter and loop benches take their operating point by a 10 µs
-transient from zero (ngspice's optran), which converged at every code tried.
+searches the code in that transient. The S-parameter and loop benches first took their operating point by a
+10 µs transient from zero (ngspice's optran). That failed at fast_hot and 85 °C with a 10 ns step and passed
+with 1, 5 and 20 ns, so it was left: Newton started from the end of the start-up transient converged at every
+corner tried. At fast_hot and 85 °C the optran point also read the loop at 1.75 MHz and 90°, against 2.69 MHz
+and 58° from Newton; a 1-LSB DAC step there overshoots 4 % and settles to 2 % in 143 ns, which fits the latter.
 
 Stops left in place
 -------------------
 The stops that pause the start-up transient at each trial of the code search were still registered when the
 AC and S-parameter analyses ran, and ngspice reported that time was no node. The benches delete them after
 the search.
+
+Default truncation-error tolerance misread the transmit figures
+---------------------------------------------------------------
+With ngspice's default truncation-error tolerance the transient took about 20 steps a period. At -4 dBm
+of drive at tt it read Pout 6.48 dBm, H2 -41.9 dBc and H3 -50.2 dBc, against 6.83 dBm, -60.7 dBc and
+-60.5 dBc with trtol=1 (40 steps a period) and 6.84 dBm, -66 dBc and -62 dBc with reltol=1e-4 (45 steps a
+period), all three from the same deck held for 600 ns at that drive. The averaged supply current also
+wandered by 0.1 % between windows, which is the whole settling tolerance. The tx and powerup benches now set
+trtol=1, and stress keeps reltol=1e-4.
+
+Drive plateaus too short for the settled-envelope rule
+------------------------------------------------------
+The first tx bench held each drive for 200 ns. The bias line recovers about 100 ns after a step and the
+averaged supply current about 160 ns after it, so the early window, 150 ns before the end, still saw the
+recovery and every step read unsettled. Once the op-amp was fixed (below), the slowest crossover of the
+transmit corners was 2.69 MHz at fast_hot and 85 °C, a time constant of 59 ns. The windows are now 180 ns
+apart at every corner, and the plateaus are 450 ns from no drive and 400 ns between drives, so the early
+window starts at least 220 ns after a step.
+
+Fold cascode and DAC sources out of saturation at slow, hot and 1.8 V
+---------------------------------------------------------------------
+At the slow process, 85 °C and 1.8 V the loop bench read 4 dB of DC loop gain and a crossover of 74 kHz,
+although the quiescent current was still right. The op-amp's fold cascode sat 0.145 V inside its triode
+region, because the fold source and the cascode each needed about 0.26 V of V_DS,sat and together they must fit
+under the output device's V_SG of about 0.55 V; and the DAC's fixed source had 0.05 V of margin in the 0.56 V
+left above the replica collector. The fold source and its reference diode are three times wider, the cascode
+four times, and the cascode-gate diode three times, which leaves 0.13 and 0.07 V of margin there; the DAC's
+unit devices and switches are twice as wide, which leaves 0.20 V.

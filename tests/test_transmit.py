@@ -153,3 +153,29 @@ def test_uneven_steps_make_no_false_harmonic():
     third = abs(transmit.tone(time, values, start, start + 10 * PERIOD, 3))
     assert fundamental == pytest.approx(1.0, rel=1e-4)
     assert 20 * math.log10(third / fundamental) < -80
+
+
+def powerup_record(iq_a=5.5e-3, done=True):
+    table = drive_record([0.0], step_s=400e-9, quiet_s=400e-9)
+    table["icc"][table["amp"] == 0] = iq_a
+    table["vddl"] = np.full_like(table["time"], 1.2)
+    table["cal_done"] = np.full_like(table["time"], 1.2 if done else 0.0)
+    return table
+
+
+def test_powerup_gives_pout_after_a_good_calibration():
+    figures = transmit.measure_powerup(powerup_record(), 50e-9, 5.06, 5.94)
+    assert figures["pout_dbm"] == pytest.approx(8.0, abs=0.01)
+
+
+def test_powerup_refuses_a_stuck_search():
+    # a comparator stuck high keeps every bit: code 63 and about 7.1 mA, with plenty of output power
+    with pytest.raises(transmit.MeasureError, match="outside"):
+        transmit.measure_powerup(powerup_record(iq_a=7.1e-3), 50e-9, 5.06, 5.94)
+    with pytest.raises(transmit.MeasureError, match="outside"):
+        transmit.measure_powerup(powerup_record(iq_a=5.0e-3), 50e-9, 5.06, 5.94)
+
+
+def test_powerup_refuses_an_unfinished_calibration():
+    with pytest.raises(transmit.MeasureError, match="CAL_DONE"):
+        transmit.measure_powerup(powerup_record(done=False), 50e-9, 5.06, 5.94)

@@ -1,0 +1,40 @@
+* Transmit drive sweep
+
+* Drive plateaus from 9 us at -5, 0 and +2 dBm available from 50 ohm. Each plateau holds for
+* three loop time constants of the slowest corner (3 x 60 ns) and a window after the bias and the
+* supply currents have settled: the first, from no drive, 450 ns, the others 400 ns. The deck
+* sets hold_last, the extra time of the last plateau (zero in the bench).
+.param p_first = 450n
+.param p_next = 400n
+.param a1 = {sqrt(0.4*10**(-0.5))}
+.param a2 = {sqrt(0.4)}
+.param a3 = {sqrt(0.4*10**(0.2))}
+.param t1 = {9u + p_first}
+.param t2 = {t1 + p_next}
+.param t3 = {t2 + p_next + hold_last}
+vamp amp 0 pwl(0 0 9u 0 {9u+1n} {a1} {t1} {a1} {t1+1n} {a2} {t2} {a2} {t2+1n} {a3} {t3} {a3})
+bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
+rsource src RFIN 50
+rload RFOUT 0 50
+
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+
+* The default truncation-error tolerance leaves about 20 steps a period, which misreads Pout by
+* 0.35 dB and H2 by nearly 20 dB, and lets the averaged supply current wander by 0.1 %.
+.options trtol=1
+
+.param run_time = {t3}
+.include $ROOT/benches/startup.inc
+.include $ROOT/benches/code_search.inc
+
+* run the drive sweep
+.control
+resume
+let bline = v(xdut.bline)
+let vb2 = v(xdut.xsplit.vb2)
+let q1c = v(xdut.xsplit.xcore.xfinger01.mid)
+let col = v(xdut.xsplit.col)
+set record_extra = " "
+.endc
+
+.include $ROOT/benches/record.inc
