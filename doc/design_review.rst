@@ -24,18 +24,18 @@ marked **open**.
        :math:`|S_{22}| \ge 0.968` and μ ≤ 1.033 at every corner.
      - fatal
      - 1.8 Ω of rsil in series with the output trap; L2 and Cb carry the rest of the H2 rejection.
-     - ``make network``: least 1/|S22| 1.109 at 5.01 GHz (cap typ), 1.109 at 4.79 GHz (wcs), 1.109 at
+     - ``make network``: least 1/\|S22\| 1.109 at 5.01 GHz (cap typ), 1.109 at 4.79 GHz (wcs), 1.109 at
        5.29 GHz (bcs), so the ceiling on μ is above 1.05. ``signoff sim ... sparam --corner tt``: μ_min 1.093 at
-       5.01 GHz (−40 °C) and 1.123 (85 °C). CI: row mu at every corner, RESULT_MU. H2 at fast_hot: CI row h2,
-       RESULT_H2_FAST.
+       5.01 GHz (−40 °C) and 1.123 (85 °C). CI: row mu at every corner and both temperatures, 1.089 (fast_hot, −40 °C) to 1.129, the least always
+       at the output trap (4.79 to 5.25 GHz). H2 at fast_hot: CI row h2, −58.5 dBc at +8 dBm output.
    * - R2
      - With only the collector traps absorbed, RFOUT sits at 38.5 − j20.8 Ω and the collector 23 % low; a
        damper tank of 1 to 2 nH detunes with cap_cmim.
      - serious
      - Named π match; damper tank of 16 nH; collector load 47 Ω ± 5 %; loss budget 0.45 dB.
-     - ``make network``: |Z_col| at f0 47.0 Ω (typ), 45.4 Ω (wcs), 47.6 Ω (bcs), all within 47 Ω ± 5 %. Loss
+     - ``make network``: \|Z_col\| at f0 47.0 Ω (typ), 45.4 Ω (wcs), 47.6 Ω (bcs), all within 47 Ω ± 5 %. Loss
        0.53, 0.58 and 0.50 dB: **open**, over the 0.45 dB budget by up to 0.13 dB. CI at slow_hot: row pout
-       RESULT_POUT_SLOW_HOT.
+       10.45 dBm at 0 dBm of drive.
    * - R3
      - A five-transistor NMOS-input op-amp cannot pull its output down to the replica's V_BE of 0.77 V.
      - fatal
@@ -44,32 +44,35 @@ marked **open**.
        vdd=1.8,2.0,2.2`` (before the fold fix below): bias line held at 0.70 to 0.84 V; input pair 0.81 to
        1.13 V above V_DS,sat; tails 0.21 to 0.49 V above. The same bench at slow_hot (85 °C, 1.8 V) then found
        the fold cascode 0.145 V inside triode and 4 dB of loop gain, a fault the finding did not name; widening
-       the fold devices fixed it (doc/failures.rst). After the fix, ``signoff sim ... loop`` at all four
-       corners: bias line 0.70 to 0.84 V, input pair at least 0.90 V and tails at least 0.17 V above
-       V_DS,sat, DC loop gain 39 to 51 dB. Idle and trim at fast_hot: CI, RESULT_FAST_TRIM.
+       the fold devices fixed it (doc/failures.rst). After the fix, CI's loop bench at all four corners and
+       both temperatures: bias line 0.70 to 0.84 V, input pair at least 0.90 V and tails at least 0.17 V
+       above V_DS,sat, DC loop gain 53 to 81 dB. Trim at fast_hot (CI): 5.548 mA, code 36, settle 0.034 LSB.
    * - R4
      - Under drive the bank's DC base current rises to 0.3 to 1.2 mA; an op-amp that sources 0.3 mA lets the
        bias line sag.
      - serious
      - The op-amp sources up to 3 mA through a fast output device and a slow helper; the Q2 network is a
        V_BE multiplier fed with 0.6 mA or more.
-     - ``signoff sim ... stress --corner tt`` (2.2 V, 85 °C, +6 dBm, before the fold fix): the op-amp sources
-       0.103 mA and Q1's bases draw 0.090 mA; the bias line moves −0.8 mV. Q2's bases draw 1.02 mA, because Q2
-       saturates, and VB2 sags 117 mV: **open**, against the architecture's 20 mV. tx at tt (0 to +2 dBm):
-       bias line −0.2 mV, VB2 −35 mV. CI stress at slow_cold and fast_hot: RESULT_STRESS_SHIFTS.
+     - ``signoff sim ... stress --corner tt`` (2.2 V, 85 °C, +6 dBm): the op-amp sources 0.104 mA and Q1's
+       bases draw 0.090 mA; the bias line moves −0.7 mV. Q2's bases draw 1.02 mA, because Q2 saturates, and
+       VB2 sags 118 mV: **open**, against the architecture's 20 mV. tx at tt (−5 to +2 dBm): bias line
+       −0.2 mV, VB2 −34.6 mV; CI tx at slow_hot −21.3 mV and at fast_hot −2.4 mV. CI stress (2.2 V, 85 °C): at slow_cold the op-amp sources 0.171 mA, Q1's bases
+       draw 0.154 mA, the line moves −0.8 mV and VB2 −150 mV with 1.11 mA into Q2's bases; at fast_hot
+       0.054 mA, 0.046 mA, −0.7 mV and −83 mV with 0.79 mA. The op-amp's reserve of 3 mA is far above
+       three times Q1's base current; the Q2 network is the open part.
    * - R5
      - Two high-impedance poles (op-amp output and replica collector) within a factor of two: crossover
        above 100 MHz with under 10° of margin.
      - serious
      - 15 pF Miller capacitor from the replica collector to the bias line in the core.
-     - ``signoff sim ... loop`` at the four corners and −40 and 85 °C: phase margin 61 to 66°, crossover 2.7
-       to 3.5 MHz (Newton operating point). CI: row bias_loop_pm RESULT_PM. trim at tt: settle_lsb 0.017 LSB.
+     - CI, row bias_loop_pm at the four corners and −40 and 85 °C: phase margin 58.3° (fast_hot, 85 °C) to
+       63.8°, crossover 2.69 to 3.53 MHz. CI row cal_settle: 0.008 to 0.034 LSB.
    * - R6
      - A voltage break at the op-amp output reads the loop gain 35 dB high, and an L–C break removes the
        dominant pole.
      - serious
      - Tian's double injection at the op-amp output (series voltage, then shunt current).
-     - Loop bench, double injection: 68.0° at 3.13 MHz (tt, −40 °C). Against it, ``make review-dac-step``: a
+     - Loop bench, double injection (CI): 63.3° at 3.41 MHz (tt, −40 °C), 58.3° at 2.69 MHz (fast_hot, 85 °C). Against it, ``make review-dac-step``: a
        1-LSB DAC step overshoots 3.5 to 3.7 % and settles to 2 % in 112 ns at tt, and 4.0 % and 143 ns at
        fast_hot, 85 °C, as a loop with about 60 to 65° of margin does. The second small-signal method (a break
        at the op-amp's input gate) was not run.
@@ -78,17 +81,25 @@ marked **open**.
      - serious
      - A figure is taken only when Pout, the bias line, VB2 and every supply's average current hold between
        two windows three loop time constants apart (180 ns here).
-     - ``make review-tx-continued``: the tx deck at tt with its last plateau held to 3 µs of drive.
-       RESULT_R7. The first tx and stress runs at tt found the rule working: with the windows 285 ns apart the
-       0 dBm step read unsettled (supply current +0.10 %) because the early window lay in the recovery.
+     - ``make review-tx-continued``, the tx deck at tt with its last plateau held to 3 µs of drive: **open**.
+       The first run was killed for memory at 2.47 µs of drive (doc/failures.rst); the second, which saves
+       only what it reads, had reached 1.3 µs of drive when this table was written, so the comparison with
+       its own stop is not made yet. Short of it: a scratch copy of the tx deck (not committed) held one
+       −4 dBm step for 600 ns at tt with trtol=1, and Pout stayed within 0.002 dB and the supply current
+       within 0.01 % from 225 to 600 ns. The rule itself worked in the first tx runs at tt: with the windows
+       285 ns apart, the 0 dBm step read unsettled (supply current +0.10 %) because the early window lay in
+       the recovery, and the bench printed no figure.
    * - R8
      - About 0.5 µs of RF a run and 70 to 110 transmit runs a sign-off run cannot close on two cores.
      - fatal
      - One tx bench per corner with settled steps; no global step limit in powerup; every bench prints its
        CPU time.
-     - CPU seconds at tt (``signoff sim``): RESULT_CPU. The whole CI run took RESULT_CI_WALL. **Open**: tx
-       takes about 35 minutes of one core per corner against the architecture's 4, because the accurate
-       transmit figures need trtol=1 (40 steps a period) and 1.25 µs of drive.
+     - CI, CPU seconds at tt (eight runs on eight cores): powerup 708, tx 2707, stress 2528, sparam 86 and 93,
+       loop 88 and 92, trim 108, idle 78; tx at slow_cold 3766. The whole sign-off run used about 7.7 CPU hours
+       and ``bash .ci/run`` took 1 h 21 min on eight cores. **Open**: tx takes 25 to 63 minutes of one core
+       per corner against the architecture's 4, because accurate transmit figures need trtol=1 (40 steps a
+       period at tt, about 100 at slow_cold) and 1.25 µs of drive; CI would not finish on two cores within the
+       budget.
    * - R9
      - A residue near the threshold leaves an open-loop comparator mid-rail, and the bridge turns that into
        an unknown code bit.
@@ -104,7 +115,8 @@ marked **open**.
        nominal ratio.
      - ``signoff sim ... trim --samples 0``: 5.514 mA at tt (+0.25 %) and 5.474 mA at slow_cold (−0.47 %),
        code 35 both. ``make review-trim-1meg`` (tt): 5.429 mA with a 1 MΩ source, 1.5 % below the 50 MΩ run,
-       same code. CI slow_cold, 16 samples: RESULT_IQ_TRIM.
+       same code. CI, slow_cold, 16 mismatch samples (every sample printed in the run's table): trimmed 5.247 to
+       5.644 mA, untrimmed 4.854 to 5.910 mA.
    * - R11
      - The replica's V_CE at 0.75·VDD is 1.65 V at 2.2 V, over the model's 1.6 V, and the DAC has only
        0.45 V at 1.8 V.
@@ -117,15 +129,18 @@ marked **open**.
      - A fixed VB2 window cannot follow V_BE over the corners.
      - minor
      - Budget Q1's V_CE at the current peak, 0.35 V or more.
-     - tx at tt (before the fold fix): Q1's least V_CE 0.243 V: **open**, under the 0.35 V budget; the rows
-       it serves are met there. CI tx at every corner: RESULT_Q1_VCE.
+     - tx at tt: Q1's least V_CE 0.244 V: **open**, under the 0.35 V budget; the rows it serves are met
+       there. CI: 0.313 V at slow_hot and 0.415 V at fast_hot. At slow_cold Q1's least V_CE is 0.080 V: Q1 saturates
+       at the current peak there, although every transmit row is met.
    * - R13
      - With cap_cmim ±10 % the collector traps detune and about 35 dB of H2 rejection is lost.
      - minor
      - Budget H2 and H3 at the capacitor corners, with rejection from L2 and Cb.
-     - ``make network``: collector |Z| at 2f0 0.45 (typ), 3.16 (wcs), 3.17 Ω (bcs), at 3f0 0.25, 1.97 and
-       2.81 Ω; H2 transfer −74.1, −49.8 and −48.1 dB; H3 −61.6, −43.2 and −40.7 dB. tx at tt: H2 −60.1 dBc,
-       H3 −60.3 dBc at +8 dBm. CI at slow_hot and fast_hot: RESULT_H2H3.
+     - ``make network``: collector \|Z\| at 2f0 0.45 (typ), 3.16 (wcs), 3.17 Ω (bcs), at 3f0 0.25, 1.97 and
+       2.81 Ω; H2 transfer −74.1, −49.8 and −48.1 dB; H3 −61.6, −43.2 and −40.7 dB. tx at tt: H2 −59.9 dBc,
+       H3 −60.1 dBc at +8 dBm. CI: H2 −49.2 dBc and H3 −59.5 dBc at slow_hot, −48.3 and −55.0 dBc at
+       slow_cold, −58.5 and −59.0 dBc at fast_hot: the wcs capacitor corner costs about 10 dB of H2 and leaves
+       6.3 dB of margin, under the 8 dB that the fix budgets: **open** as a margin, met as a row.
    * - S1
      - A comparator stuck high ends the search at code 63 with Iq near 7.1 mA; the function row still passes
        on output power, and no row judges the calibrated current away from slow_cold.
@@ -133,8 +148,9 @@ marked **open**.
      - powerup prints pout_dbm only when CAL_DONE is high and the calibrated Iq lies within 5.06 to 5.94 mA;
        the project's own row iq_powerup holds that current at every corner.
      - tests/test_transmit.py: a record with Iq 7.1 mA or 5.0 mA, or with CAL_DONE low, gives no output
-       power (passes). ``signoff sim ... powerup --corner tt``: CAL_DONE high, Iq 5.514 mA, code 35, Pout
-       12.84 dBm. CI: rows function and iq_powerup at every corner, RESULT_POWERUP.
+       power (passes). ``signoff sim ... powerup --corner tt``: CAL_DONE high, Iq 5.481 mA, code 34, Pout
+       12.82 dBm. CI: CAL_DONE high at every corner; row function 10.24 dBm (fast_hot) to 13.64 dBm
+       (slow_cold); row iq_powerup 5.449 to 5.548 mA.
    * - S2
      - Transmit rows are judged on the schematic core, not the extracted one, so a wiring loss in the banks
        would pass.

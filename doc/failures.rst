@@ -104,3 +104,19 @@ under the output device's V_SG of about 0.55 V; and the DAC's fixed source had 0
 left above the replica collector. The fold source and its reference diode are three times wider, the cascode
 four times, and the cascode-gate diode three times, which leaves 0.13 and 0.07 V of margin there; the DAC's
 unit devices and switches are twice as wide, which leaves 0.20 V.
+
+Transmit benches timed out at the cold corner
+---------------------------------------------
+In the first whole sign-off run, tx at tt and slow_cold and stress at three corners were stopped by the
+45-minute limit of a bench, with eight runs sharing eight cores. At slow_cold the drive takes about 2.5 times
+as many steps as at tt (132,000 against 53,000 points in 450 ns of powerup drive), so powerup took 1,835 CPU
+seconds there against 743 at tt. The benches' limits are now 150 minutes for tx, 120 for stress and 90 for
+powerup and trim; the cost itself is still open against the architecture's simulation budget (review R8).
+
+Out of memory on a long transmit run
+------------------------------------
+The review deck that holds the tx drive to 3 µs saved every node, and at 2.47 µs of drive it held 9 GB and
+the kernel killed it while the sign-off run was using the rest of the machine. The review deck now saves only
+the vectors that the code search and the record read. The sign-off benches still save every node: tx at
+slow_cold reaches about 3 GB before its end, which fits eight at a time in 24 GB only because the short
+benches end first. They should save only what they read, as the review deck does.

@@ -55,7 +55,38 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, the calibration l
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is drawn yet) and from the sign-off run of CI,
+`signoff run signoff/mekra_trap.toml`, unless the last column says otherwise. "tt" is 2.0 V and 27 °C;
+the worst corner is the worst of tt, slow_cold (ss, 1.8 V, −40 °C), slow_hot (ss, 1.8 V, 85 °C) and
+fast_hot (ff, 2.2 V, 85 °C), with the row's own temperatures and supplies where it names them.
+
+| Row | Limit | tt | Worst, where | State |
+|---|---|---|---|---|
+| function_typical: Pout after power-up calibration | ≥ 8 dBm | 12.82 dBm | (tt only) | met |
+| function: the same at every corner | ≥ 8 dBm | 12.82 dBm | 10.24 dBm, fast_hot | met |
+| iq_powerup (own row): Iq after power-up calibration | 5.06 to 5.94 mA | 5.481 mA | 5.449 to 5.548 mA | met |
+| pout: Pout at 0 dBm drive | ≥ 8 dBm | 12.82 dBm | 10.24 dBm, fast_hot | met |
+| pae_peak: peak PAE, every supply counted | ≥ 17 % | 46.9 % | 37.9 %, fast_hot | met |
+| h2 at +8 dBm output | ≤ −42 dBc | −59.9 dBc | −48.3 dBc, slow_cold | met |
+| h3 at +8 dBm output | ≤ −42 dBc | −60.1 dBc | −55.0 dBc, slow_cold | met |
+| vcb_q2: Q2 V_CB peak, +6 dBm drive, 2.2 V, 85 °C | ≤ 3.0 V | 4.09 V | 4.09 V, tt (4.00 V at fast_hot) | **not met**, pending |
+| mu: least Rollett μ, 0.1 to 30 GHz, −40 and 85 °C | ≥ 1.05 | 1.093 | 1.089, fast_hot, −40 °C | met |
+| bias_loop_pm, −40 and 85 °C | ≥ 45° | 60.8° | 58.3°, fast_hot, 85 °C | met |
+| iq_trim: trimmed Iq, 16 mismatch samples | 5.06 to 5.94 mA | — | 5.247 to 5.644 mA, slow_cold | met |
+| iq_untrimmed (printed) | — | — | 4.854 to 5.910 mA, slow_cold | printed |
+| cal_cycles | ≤ 12 | 8 | 8 | met |
+| cal_settle | ≤ 0.25 LSB | 0.020 LSB | 0.034 LSB, fast_hot | met |
+| pq: quiescent power at 2.0 V | ≤ 28 mW | 17.3 mW | (tt only) | met |
+| logic_bench, logic_reset | 0 | 0, 0 | (no corner) | met |
+| pae_peak_typical (stretch, extracted) | ≥ 25 % | 46.9 % on the schematic | (tt only) | printed; not extracted |
+| model_agreement, am_pm (stretch) | ≤ 0.5 dB, ≤ 35° | — | — | not built, pending |
+| flow_violations, slack_slow, slack_fast | 0, ≥ 0, ≥ 0 | — | — | not built, pending |
+
+The CPU time of each bench at tt in that run, with eight runs sharing eight cores: powerup 708 s, tx
+2707 s, stress 2528 s (2.2 V, 85 °C), sparam 86 and 93 s, loop 88 and 92 s, trim 108 s, idle 78 s; alone on
+a core, tx at tt took 2019 s. At slow_cold the transmit benches take about 2.5 times as many steps: tx took
+3766 s there. The whole sign-off run used about 7.7 CPU hours, and `bash .ci/run` took 1 h 21 min of wall
+time on eight cores. Figures of the design review are in `doc/design_review.rst`.
 
 ## Running it
 
