@@ -105,17 +105,17 @@ marked **open**.
        an unknown code bit.
      - serious
      - Preamplifiers and an output stage on the 1.2 V rail; one threshold in the bridge into the logic.
-     - ``make review-trim-residue`` (tt, no mismatch, a 3.48 MΩ resistor across R_ref): last residue
-       0.022 LSB; no unknown output; code 35, as without the resistor.
+     - ``make review-trim-residue`` (tt, no mismatch, 24.8 MΩ from the reference node to ground): last
+       residue −0.020 LSB; no unknown output on the code or CAL_DONE; code 34, as without the resistor.
    * - R10
      - A 1 MΩ IREF source, unequal ballast drops and the SAR's one-sided error add up to more than the
        mismatch budget.
      - serious
      - Sliver ballast four times a finger's; IREF from 50 MΩ into a pin below 1 V; R_ref 1.005 times the
        nominal ratio.
-     - ``signoff sim ... trim --samples 0``: 5.514 mA at tt (+0.25 %) and 5.474 mA at slow_cold (−0.47 %),
-       code 35 both. ``make review-trim-1meg`` (tt): 5.429 mA with a 1 MΩ source, 1.5 % below the 50 MΩ run,
-       same code. CI, slow_cold, 16 mismatch samples (every sample printed in the run's table): trimmed 5.247 to
+     - CI, trim without mismatch: 5.481 mA at tt (−0.35 %), code 34, and 5.449 mA at slow_cold (−0.93 %):
+       **open** at slow_cold against the 0.5 % of the fix; the row's 16 samples still hold with room.
+       ``make review-trim-1meg`` (tt): 5.396 mA with a 1 MΩ source, 1.5 % below the 50 MΩ run, same code. CI, slow_cold, 16 mismatch samples (every sample printed in the run's table): trimmed 5.247 to
        5.644 mA, untrimmed 4.854 to 5.910 mA.
    * - R11
      - The replica's V_CE at 0.75·VDD is 1.65 V at 2.2 V, over the model's 1.6 V, and the DAC has only

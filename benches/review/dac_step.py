@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from transmit import MeasureError, need, read_table  # noqa: E402
+from transmit import MeasureError, need, run  # noqa: E402
 
 STEPS = (10e-6, 12e-6)
 SEGMENT = 2e-6
@@ -33,21 +33,20 @@ def response(time, values, step):
     return size, overshoot, settle
 
 
+def measure(table):
+    need(table, "time", "bline", "icc")
+    figures = {}
+    for number, step in enumerate(STEPS, 1):
+        for name, scale, unit in (("icc", 1e6, "ua"), ("bline", 1e3, "mv")):
+            size, overshoot, settle = response(table["time"], table[name], step)
+            figures[f"step{number}_{name}_{unit}"] = scale * size
+            figures[f"step{number}_{name}_overshoot_pct"] = overshoot
+            figures[f"step{number}_{name}_settle_ns"] = 1e9 * settle
+    return figures
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        table = read_table(os.path.join(folder, "dac_step.dat"))
-        need(table, "time", "bline", "icc")
-        for number, step in enumerate(STEPS, 1):
-            for name, scale, unit in (("icc", 1e6, "uA"), ("bline", 1e3, "mV")):
-                size, overshoot, settle = response(table["time"], table[name], step)
-                print(f"step{number}_{name}_{unit.lower()} = {scale * size:.4g}")
-                print(f"step{number}_{name}_overshoot_pct = {overshoot:.3g}")
-                print(f"step{number}_{name}_settle_ns = {1e9 * settle:.4g}")
-    except MeasureError as error:
-        print(f"dac_step: {error}")
-        return 1
-    return 0
+    return run("dac_step", measure, os.path.join(os.environ.get("SIGNOFF_DIR", "."), "dac_step.dat"))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
-from transmit import MeasureError, need, read_table  # noqa: E402
+from transmit import MeasureError, need, run  # noqa: E402
 
 CLOCK_PERIOD = 1e-6
 FIRST_EDGE = 0.5e-6
@@ -45,35 +45,34 @@ def trials(table):
     return rows
 
 
+def measure(table):
+    rows = trials(table)
+    if not rows or not rows[-1][3]:
+        raise MeasureError("CAL_DONE never rose")
+    # the row before CAL_DONE is the cycle that latches the code; the ones before it are trials
+    decided = rows[:-2]
+    if len(decided) < 3:
+        raise MeasureError("fewer than three trials before CAL_DONE")
+    last, before = decided[-1], decided[-2]
+    if abs(last[1] - before[1]) != 1:
+        raise MeasureError("the last two trials are not one code apart, so no LSB is read")
+    lsb_mv = abs(last[2] - before[2])
+    for edge, code, residue, _ in decided:
+        print(f"trial at {1e6 * edge:5.2f} us: code {code:2d}, sense - ref {residue:+8.3f} mV "
+              f"({residue / lsb_mv:+7.3f} LSB)")
+    vlogic = float(np.max(table["vddl"]))
+    ends = {name: float(table[name][-1]) for name in ["cal_done"] + [f"code{bit}" for bit in range(6)]}
+    unknown = [name for name, level in ends.items() if 0.1 * vlogic < level < 0.9 * vlogic]
+    return {
+        "lsb_mv": lsb_mv,
+        "last_residue_lsb": last[2] / lsb_mv,
+        "final_code": code_at(table, len(table["time"]) - 1, vlogic / 2),
+        "unknown_outputs": len(unknown),
+    }
+
+
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        table = read_table(os.path.join(folder, "trim.dat"))
-        rows = trials(table)
-        if not rows or not rows[-1][3]:
-            raise MeasureError("CAL_DONE never rose")
-        # the row before CAL_DONE is the cycle that latches the code; the ones before it are trials
-        decided = rows[:-2]
-        if len(decided) < 3:
-            raise MeasureError("fewer than three trials before CAL_DONE")
-        last, before = decided[-1], decided[-2]
-        if abs(last[1] - before[1]) != 1:
-            raise MeasureError("the last two trials are not one code apart, so no LSB is read")
-        lsb_mv = abs(last[2] - before[2])
-        for edge, code, residue, _ in decided:
-            print(f"trial at {1e6 * edge:5.2f} us: code {code:2d}, sense - ref {residue:+8.3f} mV "
-                  f"({residue / lsb_mv:+7.3f} LSB)")
-        vlogic = float(np.max(table["vddl"]))
-        ends = {name: float(table[name][-1]) for name in ["cal_done"] + [f"code{bit}" for bit in range(6)]}
-        unknown = [name for name, level in ends.items() if 0.1 * vlogic < level < 0.9 * vlogic]
-        print(f"lsb_mv = {lsb_mv:.4g}")
-        print(f"last_residue_lsb = {last[2] / lsb_mv:.4g}")
-        print(f"final_code = {code_at(table, len(table['time']) - 1, vlogic / 2)}")
-        print(f"unknown_outputs = {len(unknown)}")
-    except MeasureError as error:
-        print(f"residue: {error}")
-        return 1
-    return 0
+    return run("residue", measure, os.path.join(os.environ.get("SIGNOFF_DIR", "."), "trim.dat"))
 
 
 if __name__ == "__main__":

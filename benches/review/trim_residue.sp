@@ -12,10 +12,11 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 
-* A resistor across R_ref lowers its drop by R_ref/r_shunt. At tt without mismatch the last trial
-* (code 35) reads +0.588 mV against an LSB of 2.87 mV; 3.48 Mohm takes 0.531 mV off, leaving 0.057 mV.
-.param r_shunt = 3.48meg
-rshunt VDD xdut.xanalog.xsplit.ref {r_shunt}
+* A resistor from the reference node to ground adds R_ref*V(ref)/r_shunt to the drop on R_ref. At tt
+* without mismatch the last trial (code 35) reads -0.471 mV against an LSB of 2.87 mV; 24.8 Mohm adds
+* 0.414 mV, leaving about -0.057 mV, or 0.02 LSB.
+.param r_shunt = 24.8meg
+rshunt xdut.xanalog.xsplit.ref 0 {r_shunt}
 
 .control
 set num_threads=1
