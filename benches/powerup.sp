@@ -9,12 +9,12 @@ powerup: supply ramp, calibration with the logic co-simulated, then transmit
 * 0 dBm available from 10 us, once the calibration is done, held for three loop time constants
 * of the slowest corner (3 x 60 ns) and a window after the bias has settled
 vamp amp 0 pwl(0 0 10u 0 {10u+1n} {sqrt(0.4)} 11u {sqrt(0.4)})
-
-* The default truncation-error tolerance leaves about 20 steps a period, which misreads Pout by 0.35 dB.
-.options trtol=1
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
 rload RFOUT 0 50
+
+* The default truncation-error tolerance leaves about 20 steps a period, which misreads Pout by 0.35 dB.
+.options trtol=1
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 

@@ -54,9 +54,9 @@ xrrep3 bline rbase3 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 xrrep4 bline rbase4 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 
 * loop compensation
-xcmiller1 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor, 3.2 MHz and 62 deg at tt
-xcmiller2 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor, 3.2 MHz and 62 deg at tt
-xcmiller3 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor, 3.2 MHz and 62 deg at tt
+xcmiller1 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor: 3.1 to 3.4 MHz and 61 to 63 deg at tt
+xcmiller2 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor: 3.1 to 3.4 MHz and 61 to 63 deg at tt
+xcmiller3 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor: 3.1 to 3.4 MHz and 61 to 63 deg at tt
 
 * bias line bypass
 xcbypass bline vss cap_cmim w=73u l=73u        ; 8 pF, 8 ohm at f0 against the 100 ohm of the ballasts

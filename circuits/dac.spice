@@ -7,7 +7,7 @@ xmd iin iin vdd vdd sg13_hv_pmos w=116u l=2.4u ng=29 as=39.4p ad=39.4p ps=251.7u
 
 * source the fixed part
 xmf0 sf iin vdd vdd sg13_hv_pmos w=272u l=2.4u ng=68 as=92.5p ad=92.5p ps=590.2u pd=590.2u ; 68 units give 0.68 of the nominal 172 uA
-xsf out vss sf vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u ; always on, 16u per 68 units like the bit switches, so every source sees the same drop
+xsf out vss sf vdd sg13_hv_pmos w=32u l=0.5u ng=4 as=10.9p ad=10.9p ps=66.72u pd=66.72u ; always on, 32u for 68 units, about 0.5u a unit as in the switches of bits 3 to 5, so the sources see about the same drop
 
 * steer bit 0
 xmu0 s0 iin vdd vdd sg13_hv_pmos w=4u l=2.4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1 unit of 4u/2.4u

@@ -7,7 +7,7 @@ xmb ibias ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u p
 xmbp pbias ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 10 uA into the PMOS diode
 xmpb pbias pbias vdd vdd sg13_hv_pmos w=24u l=1u ng=3 as=8.16p ad=8.16p ps=50.04u pd=50.04u ; PMOS reference diode, 1:7 to the fold source
 xmbc pcas ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 10 uA for the cascode gate
-xmpc pcas pcas vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; sets the cascode gate about 0.45 V of overdrive below VDD, so the fold source keeps 0.3 V at slow, 85 C and 1.8 V
+xmpc pcas pcas vdd vdd sg13_hv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u ; about 0.45 V of overdrive at 10 uA puts the cascode gate low enough that the fold source keeps 0.3 V of V_DS at slow, 85 C and 1.8 V
 
 * steer the split tail
 xmt1 s1 ibias vss vss sg13_hv_nmos w=24u l=2u ng=2 as=8.16p ad=8.16p ps=49u pd=49u ; 30 uA tail half
