@@ -1,6 +1,6 @@
 * Cascode core
 
-.subckt core col rfb bline vb2 rep_c sense ref vdd vss
+.subckt core col rfb bline vb2 rep_c sense vss
 
 * Q1 and Q2 fingers with their sense slivers
 xfinger01 col rfb bline vb2 sense_tap emitter vss core_finger ; sliver and finger side by side
@@ -36,12 +36,8 @@ xfinger30 col rfb bline vb2 sense_tap emitter vss core_finger ; repeated
 xfinger31 col rfb bline vb2 sense_tap emitter vss core_finger ; repeated
 xfinger32 col rfb bline vb2 sense_tap emitter vss core_finger ; repeated
 
-* sense cascode and load
+* sense cascode
 xqsense sense vb2 sense_tap vss npn13G2 Nx=10  ; largest single device, 137 uA per unit at 1.375 mA
-xrsense vdd sense vss rsil w=2u l=62u b=0      ; 219 ohm drops 0.30 V at 1.375 mA
-
-* reference resistor
-xrref vdd ref vss rsil w=2u l=1748u b=0        ; 6.06 kohm is 27.5 x 1.005 the sense load, so the SAR ends centred
 
 * replica
 xqrep1 rep_c rbase1 vss vss npn13G2 Nx=1       ; sliver density, 43 uA each
@@ -52,14 +48,6 @@ xrrep1 bline rbase1 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 xrrep2 bline rbase2 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 xrrep3 bline rbase3 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 xrrep4 bline rbase4 vss rppd w=1u l=50u b=0    ; four times the finger ballast
-
-* loop compensation
-xcmiller1 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor: 3.1 to 3.4 MHz and 61 to 63 deg at tt
-xcmiller2 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor: 3.1 to 3.4 MHz and 61 to 63 deg at tt
-xcmiller3 rep_c bline cap_cmim w=57.7u l=57.7u ; three of 5 pF make the 15 pF Miller capacitor: 3.1 to 3.4 MHz and 61 to 63 deg at tt
-
-* bias line bypass
-xcbypass bline vss cap_cmim w=73u l=73u        ; 8 pF, 8 ohm at f0 against the 100 ohm of the ballasts
 
 * emitter return
 * The bank emitters share one metal return to the ground pad, so its resistance is kept as an estimate.

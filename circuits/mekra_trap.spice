@@ -5,12 +5,13 @@
 
 * RF path
 xinput rfin rfb vss input_network
-xcore col rfb bline vb2 rep_c sense ref vdd vss core
+xcore col rfb bline vb2 rep_c sense vss core
 xoutput col rfout vcc vss output_network
 
 * bias loop
 xbias iref ibias_comp ref vref ibias_amp idac vdd vss bias
 xopamp rep_c vref opout ibias_amp vdd vss opamp
+xloopcaps rep_c bline vss loop_caps
 xdac b0 b1 b2 b3 b4 b5 b0_n b1_n b2_n b3_n b4_n b5_n rep_c idac vdd vss dac
 xq2bias vb2 vdd vss q2bias
 
@@ -21,6 +22,7 @@ xshift2 code2 b2 b2_n vddl vdd vss level_shifter
 xshift3 code3 b3 b3_n vddl vdd vss level_shifter
 xshift4 code4 b4 b4_n vddl vdd vss level_shifter
 xshift5 code5 b5 b5_n vddl vdd vss level_shifter
+xsenseref sense ref vdd vss sense_ref
 xcomparator sense ref comp ibias_comp vddl vdd vss comparator
 
 .ends mekra_trap_split
