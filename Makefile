@@ -4,10 +4,15 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 CONFIG := signoff/mekra_trap.toml
 BUILD := build
+PYTHON ?= python3
 
-.PHONY: all logic network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
+.PHONY: all deps logic network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
 
 all: logic
+
+# Python packages that the measurement scripts and tests import
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 logic:
 	$(MAKE) -C logic cosim BUILD=$(abspath $(BUILD))/logic
@@ -21,14 +26,14 @@ $(BUILD)/network:
 	mkdir -p $@
 
 # Main job: power-up, calibration and transmit at the typical corner
-powerup: all
+powerup: all deps
 	signoff sim $(CONFIG) powerup --corner tt
 
-signoff: all
+signoff: all deps
 	signoff run $(CONFIG)
 
-test: all
-	python3 -m pytest -q tests
+test: all deps
+	$(PYTHON) -m pytest -q tests
 	SIGNOFF_DIR=$(BUILD)/logic/bench bash benches/logic.sh
 	grep -qx 'failures = 0' $(BUILD)/logic/bench/sar_tb.log
 	grep -qx 'unknown_outputs = 0' $(BUILD)/logic/bench/sar_tb.log
