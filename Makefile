@@ -2,15 +2,27 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 CONFIG := signoff/mekra_trap.toml
 BUILD := build
 
-.PHONY: all logic network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
+.PHONY: all logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
 
-all: logic
+all: logic layout
 
 logic:
 	$(MAKE) -C logic cosim BUILD=$(abspath $(BUILD))/logic
+
+# Drawn core, GDS for DRC, LVS and extraction
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/core.py $@
+
+# Picture of the drawn core for the documents
+layout-picture: $(BUILD)/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
 # Output network AC deck at the three capacitor corners
 network: | $(BUILD)/network

@@ -24,7 +24,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 M1, M2, M3, M4, M5, TM1, TM2 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 METALS = [M1, M2, M3, M4, M5, TM1, TM2]
 
-# cut layer, size, space, enclosure in the pads below and above
+# Cut layer, size, space, enclosure in the pads below and above
 CUTS = [
     ((19, 0), 0.19, 0.29, 0.06, 0.06),
     ((29, 0), 0.19, 0.29, 0.06, 0.06),
@@ -49,7 +49,6 @@ def box(layer, x1, y1, x2, y2):
 
 
 def cuts(layer, x1, y1, x2, y2, size, space, enclosure):
-    """Fill a rectangle with a centred array of square cuts."""
     pitch = size + space
     columns = int((x2 - x1 - 2 * enclosure + space) / pitch + 1e-9)
     rows = int((y2 - y1 - 2 * enclosure + space) / pitch + 1e-9)
@@ -64,7 +63,6 @@ def cuts(layer, x1, y1, x2, y2, size, space, enclosure):
 
 
 def stack(x1, y1, x2, y2, lower, upper):
-    """Draw pads from metal lower to metal upper with every cut between them."""
     first, last = METALS.index(lower), METALS.index(upper)
     for level in range(first, last + 1):
         box(METALS[level], x1, y1, x2, y2)
@@ -84,7 +82,6 @@ def pcell(name, **params):
 
 
 def terminals(cell, trans):
-    """Collector, base and emitter rectangles of a placed npn13G2."""
     metal1 = sorted(
         (polygon.bbox().to_dtype(layout.dbu) for polygon in
          db.Region(cell.begin_shapes_rec(layout.layer(*M1))).merged().each()),
@@ -101,7 +98,9 @@ def label(layer, text, x, y, width=1.0):
         top.shapes(layout.layer(layer[0], purpose)).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
 
-# devices
+# Make the devices
+# The kit's sg13g2_pr.gds holds npn13G2 for Nx = 1 only, so the Nx = 4 and Nx = 10 devices come from
+# its KLayout PCell, which the DRC deck passes; Magic's npn generators it does not.
 unit = layout.create_cell("npn13G2")
 unit.copy_tree(fixed.cell("npn13G2"))
 finger_npn = pcell("npn13G2", Nx=4)
@@ -111,7 +110,7 @@ ballast = pcell("rppd", w="1u", l="12.3u", b=0)
 long_ballast = pcell("rppd", w="1u", l="12.5u", b=0, NumberOfSegments=4, SegmentConnection="Serial")
 tie = pcell("ptap1", w="16u", l="0.78u")
 
-# floor plan heights
+# Set the floor plan
 Q2_Y = 8.0
 CAP_Y = -24.2
 BALLAST_Y = -39.9
@@ -130,20 +129,20 @@ REP_PITCH = 8.0
 
 
 def cascode(x0, dummy):
-    """Q1 with Q2 above it, joined by the mid strap; a dummy has every terminal on vss."""
     q1 = terminals(finger_npn, place(finger_npn, x0 + 3.35, 0.0))
     q2 = terminals(finger_npn, place(finger_npn, x0 + 3.35, Q2_Y))
     c1, b1, e1 = q1
     c2, b2, e2 = q2
 
-    # mid strap from Q2's emitter to Q1's collector
+    # Join Q2's emitter to Q1's collector
     box(M2, x0 + 2.6, c1.bottom, x0 + 5.0, e2.top)
     cuts((19, 0), x0 + 2.6, c1.bottom, x0 + 5.0, c1.top, 0.19, 0.29, 0.06)
 
-    # Q1 emitter onto the left vss strap
+    # Take Q1's emitter down the left vss strap
     stack(x0 + 2.6, -0.7, x0 + 5.6, 0.7, M2, M4)
     box(M4, x0 + 2.6, RAIL[0], x0 + 5.6, 0.7)
 
+    # Short every terminal of a dummy to vss
     if dummy:
         for c, b, e in (q1, q2):
             box(M1, b.left, b.bottom, b.left + 0.375, c.top)
@@ -151,7 +150,7 @@ def cascode(x0, dummy):
                  0.2 + (e.bottom + e.top) / 2, 0.19, 0.29, 0.09)
         return q1, q2
 
-    # Q2 base onto the vb2 bus, Q2 collector onto the collector bus
+    # Tie Q2's base to vb2 and its collector to the collector bus
     box(M1, x0 + 6.5, VB2_BUS[1] - 0.6, x0 + 9.5, b2.top)
     stack(x0 + 6.5, VB2_BUS[1] - 0.6, x0 + 9.5, VB2_BUS[1] + 0.1, M1, M3)
     box(M1, c2.left, c2.bottom, c2.right, COL_BUS[0] + 2.3)
@@ -159,10 +158,15 @@ def cascode(x0, dummy):
     return q1, q2
 
 
-def finger(x0):
+def finger(x0, number):
     (c1, b1, e1), _ = cascode(x0, dummy=False)
 
-    # base: down to the coupling cap, through its bottom plate, down to the ballast
+    # Name the inner nets that benches probe
+    name = f"xfinger{number:02d}"
+    top.shapes(layout.layer(10, 25)).insert(db.DText(f"{name}/mid", db.DTrans(db.DVector(x0 + 3.8, 4.0))))
+    top.shapes(layout.layer(8, 25)).insert(db.DText(f"{name}/base", db.DTrans(db.DVector(x0 + 8.1, -2.0))))
+
+    # Run the base through the coupling cap's bottom plate to the ballast
     place(cap, x0 + 0.6, CAP_Y)
     box(M1, x0 + 6.6, -5.6, x0 + 9.6, b1.top)
     stack(x0 + 6.6, -5.6, x0 + 9.6, -3.6, M1, M5)
@@ -172,7 +176,7 @@ def finger(x0):
     box(M1, x0 + 7.62, BLINE[0] + 0.2, x0 + 8.58, BALLAST_Y - 0.13)
     stack(x0 + 7.0, BLINE[0] + 0.2, x0 + 9.2, BLINE[1] - 0.2, M1, M2)
 
-    # emitters of Q1 and the slivers joined on Metal2, then the right vss strap
+    # Join the emitters of Q1 and the slivers, then take them down the right vss strap
     last = x0 + 16.0 + 7.35 * (per_finger - 1)
     box(M2, e1.right - 0.1, e1.bottom, last + 0.925, e1.top)
     stack(x0 + 10.6, -0.7, last + 0.9, 0.7, M2, M4)
@@ -182,12 +186,14 @@ def finger(x0):
         sx = x0 + 16.0 + 7.35 * index
         cs, bs, es = terminals(unit, place(unit, sx, 0.0))
 
-        # collector onto the sense tap bus
+        # Tie the sliver's collector to the sense tap bus
         box(M1, sx - 0.8, cs.bottom, sx + 0.8, TAP_BUS[1])
         stack(sx - 0.8, TAP_BUS[0], sx + 0.8, TAP_BUS[1], M1, M3)
 
-        # base down to its own ballast, four segments of 12.5 um in series
+        # Run the sliver's base down to its ballast, four segments of 12.5 um in series
         box(M1, sx - 0.9, -3.2, sx + 2.0, bs.top)
+        sliver = "sbase" if per_finger == 1 else f"sbase{index + 1}"
+        top.shapes(layout.layer(8, 25)).insert(db.DText(f"{name}/{sliver}", db.DTrans(db.DVector(sx + 1.5, -2.0))))
         stack(sx + 1.0, -3.2, sx + 2.0, -2.4, M1, M2)
         box(M2, sx + 1.0, BALLAST_Y - 1.0, sx + 2.0, -2.4)
         place(long_ballast, sx - 5.0, BALLAST_Y)
@@ -197,15 +203,18 @@ def finger(x0):
         stack(sx - 5.1, BLINE[0] + 0.2, sx - 3.9, BLINE[1] - 0.2, M1, M2)
 
 
-def replica(xr):
+def replica(xr, number):
     c, b, e = terminals(unit, place(unit, xr, 0.0))
+    top.shapes(layout.layer(8, 25)).insert(db.DText(f"rbase{number}", db.DTrans(db.DVector(xr, -2.0))))
 
+    # Tie the collector to rep_c and the emitter to its own vss strap
     box(M1, xr - 0.9, c.bottom, xr + 0.9, REP_BUS[1])
     stack(xr - 0.9, REP_BUS[0], xr + 0.9, REP_BUS[1], M1, M2)
 
     stack(xr - 0.85, -0.7, xr + 0.85, 0.7, M2, M4)
     box(M4, xr - 0.9, RAIL[0], xr + 0.9, 0.7)
 
+    # Run the base down to its ballast
     box(M1, xr - 0.9, -3.2, xr + 0.9, b.top)
     stack(xr - 0.5, -3.2, xr + 0.5, -2.4, M1, M2)
     box(M2, xr - 0.5, BALLAST_Y - 1.0, xr + 0.5, -2.4)
@@ -219,42 +228,42 @@ def replica(xr):
 def sense_cascode(xq):
     c, b, e = terminals(sense_npn, place(sense_npn, xq, 0.0, rotate=True))
 
-    # base up to the vb2 bus
+    # Tie the base to the vb2 bus
     box(M1, xq - 3.0, b.bottom, xq - 0.5, VB2_BUS[0] + 1.3)
     stack(xq - 3.0, VB2_BUS[0] + 0.5, xq - 0.5, VB2_BUS[0] + 1.3, M1, M3)
 
-    # emitter up to the sense tap bus
+    # Tie the emitter to the sense tap bus
     stack(xq - 10.0, -0.6, xq - 6.0, 0.6, M2, M3)
     box(M3, xq - 10.0, -0.6, xq - 6.0, TAP_BUS[1])
 
-    # collector down to the sense port, clear of the collector bus
+    # Take the collector down to the sense port, away from the collector bus
     box(M1, xq - 16.0, -4.6, xq - 14.0, c.top)
     stack(xq - 16.0, -4.6, xq - 14.0, -3.8, M1, M3)
     box(M3, xq - 16.0, RAIL[0], xq - 14.0, -3.8)
     return xq - 15.0
 
 
-# row: dummy, fingers, replicas about the sense cascode, fingers, dummy
+# Place the row: dummy, fingers, replicas about the sense cascode, fingers, dummy
 x = 0.0
 cascode(x, dummy=True)
 x += PITCH
 for index in range(FINGERS // 2):
-    finger(x)
+    finger(x, index + 1)
     x += PITCH
 centre = x
-replica(centre + 7.0)
-replica(centre + 7.0 + REP_PITCH)
+replica(centre + 7.0, 1)
+replica(centre + 7.0 + REP_PITCH, 2)
 sense_x = sense_cascode(centre + 39.35)
-replica(centre + 47.05)
-replica(centre + 47.05 + REP_PITCH)
+replica(centre + 47.05, 3)
+replica(centre + 47.05 + REP_PITCH, 4)
 x += CENTRE
-for index in range(FINGERS // 2):
-    finger(x)
+for index in range(FINGERS // 2, FINGERS):
+    finger(x, index + 1)
     x += PITCH
 cascode(x, dummy=True)
 width = x + 12.65
 
-# buses along the row
+# Draw the buses along the row
 box(TM2, 0.0, COL_BUS[0], width, COL_BUS[1])
 box(M3, 0.0, VB2_BUS[0], width, VB2_BUS[1])
 box(M3, PITCH, TAP_BUS[0], width - 12.65, TAP_BUS[1])
@@ -265,7 +274,7 @@ box(M4, 0.0, RAIL[0], width, RAIL[1])
 box(M5, 0.0, RAIL[0], width, RAIL[1])
 cuts((66, 0), 0.0, RAIL[0], width, RAIL[1], 0.19, 0.29, 0.1)
 
-# substrate ties under the rail, one a column
+# Tie the substrate under the rail, once a column
 for column in range(int(width // PITCH)):
     tx = column * PITCH + 2.0
     if centre - 2.0 < tx < centre + CENTRE:
@@ -274,7 +283,7 @@ for column in range(int(width // PITCH)):
     box(M1, tx + 0.14, RAIL[0] + 2.14, tx + 15.86, RAIL[0] + 2.64)
     stack(tx + 0.5, RAIL[0] + 2.0, tx + 15.5, RAIL[0] + 2.78, M1, M4)
 
-# ports
+# Label the ports
 middle = width / 2
 label(TM2, "col", middle, (COL_BUS[0] + COL_BUS[1]) / 2, 2.0)
 label(TM1, "rfb", middle, (RF_BUS[0] + RF_BUS[1]) / 2, 2.0)
@@ -284,6 +293,7 @@ label(M2, "rep_c", middle - 8.0, (REP_BUS[0] + REP_BUS[1]) / 2, 0.5)
 label(M3, "sense", sense_x, RAIL[0] + 1.0)
 label(M4, "vss", middle, (RAIL[0] + RAIL[1]) / 2)
 
+# Write the GDS
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
 os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
 layout.write(out)
