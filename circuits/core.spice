@@ -50,9 +50,10 @@ xrrep3 bline rbase3 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 xrrep4 bline rbase4 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 
 * emitter return
-* Every emitter lands on its own Metal4 strap to the ground rail, so the drawn return replaces
-* the ideal resistor. Each strap is 6 um by 52 um at 88 mohm/sq (0.76 ohm), and the 34 in parallel
-* with the TopMetal1 rail give about 25 mohm at the rail, close to the old 20 mohm estimate.
+* Every emitter reaches the ground rail on Metal4 straps, 11.8 um wide and 47 um long in a finger's
+* column (0.35 ohm at 88 mohm/sq), about 11 mohm for the 32 finger columns in parallel. The rail is 10 um of
+* Metal4 to TopMetal2 (5.9 mohm/sq together), 0.43 ohm end to end, which adds 36 mohm on average
+* when the level above grounds it at its centre only, so the rail is meant to be strapped along its length.
 
 .ends core
 
@@ -60,7 +61,7 @@ xrrep4 bline rbase4 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 .subckt core_finger col rfb bline vb2 sense_tap vss
 
 * cascode pair
-xq1 mid base vss vss npn13G2 Nx=4          ; 172 uA quiescent and 1.3 mA peak per finger
+xq1 mid base vss vss npn13G2 Nx=4              ; 172 uA quiescent and 1.3 mA peak per finger
 xq2 col vb2 mid vss npn13G2 Nx=4               ; same density as Q1, keeps Q1's V_CE near 0.5 V
 
 * base coupling and ballast
@@ -68,7 +69,8 @@ xcin rfb base cap_cmim w=18.2u l=18.2u         ; 0.5 pF, 130 ohm against the 3.2
 xrb bline base vss rppd w=1u l=12.3u b=0       ; 3.2 kohm, the 32 ballasts put 100 ohm across the input
 
 * sense sliver
-xqs sense_tap sbase vss vss npn13G2 Nx=1   ; quarter of the finger, 43 uA
+* The 50 um ballasts are drawn as four 12.5 um segments in series, which LVS merges.
+xqs sense_tap sbase vss vss npn13G2 Nx=1       ; quarter of the finger, 43 uA
 xrbs bline sbase vss rppd w=1u l=50u b=0       ; four times the finger ballast, so both drop the same
 
 .ends core_finger

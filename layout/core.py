@@ -111,11 +111,15 @@ long_ballast = pcell("rppd", w="1u", l="12.5u", b=0, NumberOfSegments=4, Segment
 tie = pcell("ptap1", w="16u", l="0.78u")
 
 # Set the floor plan
+# The collector bus is 20 um of TopMetal2 over the 733 um row, 0.40 ohm end to end at 11 mohm/sq
+# (0.55 ohm at 15 mohm/sq). Fed at its centre, with the 70 mA peak spread evenly over the fingers,
+# it drops 3.5 mV to the end fingers and 2.4 mV on average (I R / 8 and I R / 12), and each half
+# carries at most 35 mA, 1.75 mA/um. Extraction gives no wire resistance, so these stay by hand.
 Q2_Y = 8.0
 CAP_Y = -24.2
 BALLAST_Y = -39.9
 BLINE = (-43.5, -41.5)
-RAIL = (-53.0, -46.0)
+RAIL = (-56.0, -46.0)
 COL_BUS = (10.6, 30.6)
 VB2_BUS = (3.6, 6.4)
 TAP_BUS = (2.0, 2.8)
@@ -270,9 +274,7 @@ box(M3, PITCH, TAP_BUS[0], width - 12.65, TAP_BUS[1])
 box(M2, centre + 6.0, REP_BUS[0], centre + 48.05 + REP_PITCH, REP_BUS[1])
 box(TM1, PITCH, RF_BUS[0], width - 12.65, RF_BUS[1])
 box(M2, PITCH, BLINE[0], width - 12.65, BLINE[1])
-box(M4, 0.0, RAIL[0], width, RAIL[1])
-box(M5, 0.0, RAIL[0], width, RAIL[1])
-cuts((66, 0), 0.0, RAIL[0], width, RAIL[1], 0.19, 0.29, 0.1)
+stack(0.0, RAIL[0], width, RAIL[1], M4, TM2)
 
 # Tie the substrate under the rail, once a column
 for column in range(int(width // PITCH)):
@@ -291,7 +293,7 @@ label(M2, "bline", middle, (BLINE[0] + BLINE[1]) / 2)
 label(M3, "vb2", middle, (VB2_BUS[0] + VB2_BUS[1]) / 2)
 label(M2, "rep_c", middle - 8.0, (REP_BUS[0] + REP_BUS[1]) / 2, 0.5)
 label(M3, "sense", sense_x, RAIL[0] + 1.0)
-label(M4, "vss", middle, (RAIL[0] + RAIL[1]) / 2)
+label(TM2, "vss", middle, (RAIL[0] + RAIL[1]) / 2, 2.0)
 
 # Write the GDS
 out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
