@@ -50,10 +50,11 @@ xrrep3 bline rbase3 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 xrrep4 bline rbase4 vss rppd w=1u l=50u b=0    ; four times the finger ballast
 
 * emitter return
-* Every emitter reaches the ground rail on Metal4 straps, 11.8 um wide and 47 um long in a finger's
-* column (0.35 ohm at 88 mohm/sq), about 11 mohm for the 32 finger columns in parallel. The rail is 10 um of
-* Metal4 to TopMetal2 (5.9 mohm/sq together), 0.43 ohm end to end, which adds 36 mohm on average
-* when the level above grounds it at its centre only, so the rail is meant to be strapped along its length.
+* Every emitter reaches the ground rail on straps 47 um long, on Metal4 except under the coupling
+* caps, where they drop to Metal2. That is 0.40 ohm a column at 88 mohm/sq, about 13 mohm for the
+* 32 finger columns in parallel. The rail is 10 um of Metal4 to TopMetal2 (5.9 mohm/sq together),
+* 0.43 ohm end to end, which adds 36 mohm on average when the level above grounds it at its centre
+* only, so the rail is meant to be strapped along its length.
 
 .ends core
 

@@ -132,6 +132,16 @@ CENTRE = 60.0
 REP_PITCH = 8.0
 
 
+def strap(x1, x2):
+    # Drop a vss strap to Metal2 under a coupling cap, because Metal4 under the bottom plate
+    # puts about 25 fF on each base and costs 3 dB of gain.
+    box(M4, x1, CAP_Y + 19.4, x2, 0.7)
+    stack(x1, CAP_Y + 19.4, x2, CAP_Y + 20.4, M2, M4)
+    box(M2, x1, CAP_Y - 2.2, x2, CAP_Y + 20.4)
+    stack(x1, CAP_Y - 2.2, x2, CAP_Y - 1.2, M2, M4)
+    box(M4, x1, RAIL[0], x2, CAP_Y - 1.2)
+
+
 def cascode(x0, dummy):
     q1 = terminals(finger_npn, place(finger_npn, x0 + 3.35, 0.0))
     q2 = terminals(finger_npn, place(finger_npn, x0 + 3.35, Q2_Y))
@@ -144,7 +154,10 @@ def cascode(x0, dummy):
 
     # Take Q1's emitter down the left vss strap
     stack(x0 + 2.6, -0.7, x0 + 5.6, 0.7, M2, M4)
-    box(M4, x0 + 2.6, RAIL[0], x0 + 5.6, 0.7)
+    if dummy:
+        box(M4, x0 + 2.6, RAIL[0], x0 + 5.6, 0.7)
+    else:
+        strap(x0 + 2.6, x0 + 5.6)
 
     # Short every terminal of a dummy to vss
     if dummy:
@@ -184,7 +197,9 @@ def finger(x0, number):
     last = x0 + 16.0 + 7.35 * (per_finger - 1)
     box(M2, e1.right - 0.1, e1.bottom, last + 0.925, e1.top)
     stack(x0 + 10.6, -0.7, last + 0.9, 0.7, M2, M4)
-    box(M4, x0 + 10.6, RAIL[0], x0 + PITCH - 0.6, 0.7)
+    strap(x0 + 10.6, x0 + PITCH - 3.6)
+    box(M4, x0 + 10.6, RAIL[0], x0 + PITCH - 0.6, CAP_Y - 1.2)
+    box(M4, x0 + 10.6, CAP_Y + 19.4, x0 + PITCH - 0.6, 0.7)
 
     for index in range(per_finger):
         sx = x0 + 16.0 + 7.35 * index
