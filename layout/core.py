@@ -99,8 +99,8 @@ def label(layer, text, x, y, width=1.0):
 
 
 # Make the devices
-# The kit's sg13g2_pr.gds holds npn13G2 for Nx = 1 only, so the Nx = 4 and Nx = 10 devices come from
-# its KLayout PCell, which the DRC deck passes; Magic's npn generators it does not.
+# The kit's sg13g2_pr.gds holds npn13G2 for Nx = 1 only, so Nx = 4 and Nx = 10 come from its
+# KLayout PCell, which passes the DRC deck. Magic's npn generators do not pass it.
 unit = layout.create_cell("npn13G2")
 unit.copy_tree(fixed.cell("npn13G2"))
 finger_npn = pcell("npn13G2", Nx=4)
@@ -133,8 +133,9 @@ REP_PITCH = 8.0
 
 
 def strap(x1, x2):
-    # Drop a vss strap to Metal2 under a coupling cap, because Metal4 under the bottom plate
-    # puts about 25 fF on each base and costs 3 dB of gain.
+    # Drop a vss strap to Metal2 under a coupling cap. Metal4 under the bottom plate put 25.7 fF
+    # on each base, and S21 fell from 11.3 to 8.0 dB (sparam at tt and -40 C, schematic against
+    # extracted); on Metal2 the base carries 11.4 fF.
     box(M4, x1, CAP_Y + 19.4, x2, 0.7)
     stack(x1, CAP_Y + 19.4, x2, CAP_Y + 20.4, M2, M4)
     box(M2, x1, CAP_Y - 2.2, x2, CAP_Y + 20.4)
@@ -197,7 +198,7 @@ def finger(x0, number):
     last = x0 + 16.0 + 7.35 * (per_finger - 1)
     box(M2, e1.right - 0.1, e1.bottom, last + 0.925, e1.top)
     stack(x0 + 10.6, -0.7, last + 0.9, 0.7, M2, M4)
-    strap(x0 + 10.6, x0 + PITCH - 3.6)
+    strap(x0 + 10.6, x0 + 16.4)
     box(M4, x0 + 10.6, RAIL[0], x0 + PITCH - 0.6, CAP_Y - 1.2)
     box(M4, x0 + 10.6, CAP_Y + 19.4, x0 + PITCH - 0.6, 0.7)
 
