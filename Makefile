@@ -13,14 +13,14 @@ all: logic layout
 logic:
 	$(MAKE) -C logic cosim BUILD=$(abspath $(BUILD))/logic
 
-# Drawn core, GDS for DRC, LVS and extraction
+# Draw the core for DRC, LVS and extraction
 layout: $(BUILD)/layout/core.gds
 
 $(BUILD)/layout/core.gds: layout/core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/core.py $@
 
-# Picture of the drawn core for the documents
+# Draw the picture of the core for the documents
 layout-picture: $(BUILD)/layout/core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
