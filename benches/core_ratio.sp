@@ -9,21 +9,21 @@ core_ratio: sense current over bank current at the quiescent point
 vcc VCC 0 {vdd}
 vdd VDD 0 {vdd}
 
-* bias line from a swept source through the op-amp's output resistance
+* Sweep the bias line through a 100 ohm source resistance
 vbias DRIVE 0 0.9
 rdrive DRIVE BLINE 100
 
-* replica collector held where the loop holds it
+* Hold the replica collector where the loop holds it
 vrep REPHOLD 0 {0.72*vdd}
 rrep REPHOLD REP_C 1k
 
-* RF ports terminated, so the core sees its real input and output networks
+* Terminate the RF ports, so the core sees its real input and output networks
 rsource RFIN 0 50
 rload RFOUT 0 50
 xinput RFIN RFB 0 input_network
 xoutput COL RFOUT VCC 0 output_network
 
-* cascode bias and sense load from their own blocks
+* Take the cascode bias and the sense load from their own blocks
 xq2bias VB2 VDD 0 q2bias
 xsenseref SENSEMETER REF VDD 0 sense_ref
 vsense SENSEMETER SENSE 0
