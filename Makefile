@@ -2,13 +2,14 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
 CONFIG := signoff/mekra_trap.toml
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all deps logic network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
+.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
 
-all: logic
+all: logic layout
 
 # Python packages that the measurement scripts and tests import
 deps:
@@ -16,6 +17,17 @@ deps:
 
 logic:
 	$(MAKE) -C logic cosim BUILD=$(abspath $(BUILD))/logic
+
+# Draw the core for DRC, LVS and extraction
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/core.py $@
+
+# Draw the picture of the core for the documents
+layout-picture: $(BUILD)/layout/core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/core_layout.png
 
 # Output network AC deck at the three capacitor corners
 network: | $(BUILD)/network
@@ -31,6 +43,7 @@ powerup: all deps
 
 signoff: all deps
 	signoff run $(CONFIG)
+	signoff run signoff/mekra_trap_core.toml
 
 test: all deps
 	$(PYTHON) -m pytest -q tests
