@@ -24,7 +24,7 @@ set num_threads=1
 tran 1n 10.451u uic
 let bline = v(xdut.xanalog.bline)
 let vb2 = v(xdut.xanalog.xsplit.vb2)
-let q1c = v(xdut.xanalog.xsplit.xcore.xfinger01.mid)
+let q1c = v(xdut.xanalog.xsplit.xcore.xfinger01_mid)
 let col = v(xdut.xanalog.xsplit.col)
 let cal_done = v(CAL_DONE)
 let code0 = v(xdut.code0)

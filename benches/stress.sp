@@ -16,38 +16,38 @@ vsense opout bline 0
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline mekra_trap_split
 
 * keep every node, and the base current of each Q1 and Q2 finger
-.save all @q.xdut.xcore.xfinger01.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger02.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger03.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger04.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger05.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger06.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger07.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger08.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger09.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger10.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger11.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger12.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger13.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger14.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger15.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger16.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger17.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger18.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger19.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger20.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger21.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger22.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger23.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger24.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger25.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger26.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger27.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger28.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger29.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger30.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger31.xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger32.xq1.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger01.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger02.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger03.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger04.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger05.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger06.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger07.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger08.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger09.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger10.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger11.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger12.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger13.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger14.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger15.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger16.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger17.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger18.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger19.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger20.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger21.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger22.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger23.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger24.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger25.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger26.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger27.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger28.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger29.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger30.xq2.qnpn13g2[ib]
-+ @q.xdut.xcore.xfinger31.xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger32.xq2.qnpn13g2[ib]
+.save all @q.xdut.xcore.xfinger01_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger02_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger03_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger04_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger05_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger06_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger07_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger08_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger09_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger10_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger11_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger12_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger13_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger14_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger15_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger16_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger17_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger18_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger19_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger20_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger21_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger22_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger23_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger24_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger25_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger26_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger27_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger28_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger29_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger30_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger31_xq1.qnpn13g2[ib] @q.xdut.xcore.xfinger32_xq1.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger01_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger02_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger03_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger04_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger05_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger06_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger07_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger08_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger09_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger10_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger11_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger12_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger13_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger14_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger15_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger16_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger17_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger18_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger19_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger20_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger21_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger22_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger23_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger24_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger25_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger26_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger27_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger28_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger29_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger30_xq2.qnpn13g2[ib]
++ @q.xdut.xcore.xfinger31_xq2.qnpn13g2[ib] @q.xdut.xcore.xfinger32_xq2.qnpn13g2[ib]
 
 .param run_time = 9.451u
 
@@ -61,41 +61,41 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opo
 resume
 let bline = v(bline)
 let vb2 = v(xdut.vb2)
-let q1c = v(xdut.xcore.xfinger01.mid)
+let q1c = v(xdut.xcore.xfinger01_mid)
 let col = v(xdut.col)
 let ib_opamp = i(vsense)
-let ib_q1 = @q.xdut.xcore.xfinger01.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger02.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger03.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger04.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger05.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger06.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger07.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger08.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger09.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger10.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger11.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger12.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger13.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger14.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger15.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger16.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger17.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger18.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger19.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger20.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger21.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger22.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger23.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger24.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger25.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger26.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger27.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger28.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger29.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger30.xq1.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger31.xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger32.xq1.qnpn13g2[ib]
-let ib_q2 = @q.xdut.xcore.xfinger01.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger02.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger03.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger04.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger05.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger06.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger07.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger08.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger09.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger10.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger11.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger12.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger13.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger14.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger15.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger16.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger17.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger18.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger19.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger20.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger21.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger22.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger23.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger24.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger25.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger26.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger27.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger28.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger29.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger30.xq2.qnpn13g2[ib] +
-+ @q.xdut.xcore.xfinger31.xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger32.xq2.qnpn13g2[ib]
+let ib_q1 = @q.xdut.xcore.xfinger01_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger02_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger03_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger04_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger05_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger06_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger07_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger08_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger09_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger10_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger11_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger12_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger13_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger14_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger15_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger16_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger17_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger18_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger19_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger20_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger21_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger22_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger23_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger24_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger25_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger26_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger27_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger28_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger29_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger30_xq1.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger31_xq1.qnpn13g2[ib] + @q.xdut.xcore.xfinger32_xq1.qnpn13g2[ib]
+let ib_q2 = @q.xdut.xcore.xfinger01_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger02_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger03_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger04_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger05_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger06_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger07_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger08_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger09_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger10_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger11_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger12_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger13_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger14_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger15_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger16_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger17_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger18_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger19_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger20_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger21_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger22_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger23_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger24_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger25_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger26_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger27_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger28_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger29_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger30_xq2.qnpn13g2[ib] +
++ @q.xdut.xcore.xfinger31_xq2.qnpn13g2[ib] + @q.xdut.xcore.xfinger32_xq2.qnpn13g2[ib]
 set record_extra = ( ib_opamp ib_q1 ib_q2 )
 .endc
 

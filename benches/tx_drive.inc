@@ -32,7 +32,7 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mek
 resume
 let bline = v(xdut.bline)
 let vb2 = v(xdut.xsplit.vb2)
-let q1c = v(xdut.xsplit.xcore.xfinger01.mid)
+let q1c = v(xdut.xsplit.xcore.xfinger01_mid)
 let col = v(xdut.xsplit.col)
 set record_extra = " "
 .endc
