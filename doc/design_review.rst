@@ -155,6 +155,31 @@ marked **open**.
      - Transmit rows are judged on the schematic core, not the extracted one, so a wiring loss in the banks
        would pass.
      - serious
-     - Not built yet: once the core is drawn, a configuration of kind analog places the extracted core in
-       the top level for powerup, tx and stress, held to the same transmit limits.
-     - Listed in signoff/pending as extracted_transmit.
+     - The core is drawn (layout/core.py) and every bench of signoff/mekra_trap.toml simulates its
+       extracted netlist (capacitance only).
+     - ``signoff sim ... idle --corner tt`` on the extracted core: pq 17.40 mW, Iq 5.509 mA (schematic
+       without wire loads 17.395 mW). ``sparam --corner tt``: μ_min 1.093 (−40 °C), S21 9.53 dB extracted
+       against 11.32 dB on the schematic: **open**, the bases carry 11.4 fF each to ground. ``powerup``
+       extracted: Pout 11.48 dBm, Iq 5.509 mA, CAL_DONE high.
+   * - L5
+     - The core cell held the Miller capacitors, the bias-line bypass, the sense load, R_ref and ideal wire
+       loads, which the layout does not.
+     - serious for LVS
+     - Those parts moved to circuits/loop_caps.spice and circuits/sense_ref.spice; the core lost its wire
+       loads and its ideal emitter-return resistor.
+     - ``signoff run signoff/mekra_trap_core.toml``: DRC no violation, LVS 201 devices and 7 ports match,
+       core.wiring_fF 2007, row sense_ratio 0.2489 to 0.2493 at tt, slow_cold and fast_hot (extracted).
+   * - M5
+     - The collector's peak current is near 70 mA, and extraction (capacitance only) cannot see the bus's
+       IR drop.
+     - serious
+     - Collector bus of 20 µm TopMetal2, its resistance worked by hand in layout/core.py.
+     - Hand calculation: 0.40 Ω end to end, 3.5 mV to the end fingers with the bus fed at its centre,
+       1.75 mA/µm. The stress figure of the peak current on the damped network is not landed yet.
+   * - L1, L2, L3, L4, L6, M1 to M4
+     - See the architecture's revision.
+     - —
+     - Not landed yet: the collector damper, the Q2 feed, the cheaper benches and the trim centring were
+       drawn up and run at single corners, but not merged.
+     - **Open**, listed in signoff/pending (vcb_q2, budget, margins). L6: the locked vcb_q2 row now runs at
+       tt, slow_hot and fast_hot.

@@ -120,3 +120,34 @@ the kernel killed it while the sign-off run was using the rest of the machine. T
 the vectors that the code search and the record read. The sign-off benches still save every node: tx at
 slow_cold reaches about 3 GB before its end, which fits eight at a time in 24 GB only because the short
 benches end first. They should save only what they read, as the review deck does.
+
+Layout cells placed rotated
+---------------------------
+``db.DTrans(10, 0)`` takes its integers as a rotation code, not a displacement, so the first test
+instances of the layout script landed rotated on top of each other, and the DRC deck reported via and
+contact errors that seemed to lie in the kit's own cells. Every cell is now placed with
+``DTrans(DVector(x, y))``.
+
+Last sliver off the sense tap
+-----------------------------
+The first LVS of the core found sense_tap unmatched and one npn13G2 collector alone, because the sense-tap
+bus stopped one pitch short of the last finger. The sense-tap, RF and bias buses now run to the last
+finger's edge.
+
+Base capacitance cost 3 dB of gain
+----------------------------------
+The first layout ran the Metal4 ground straps under every coupling capacitor's bottom plate, which put
+25.7 fF on each base. sparam at tt and −40 °C gave S21 8.03 dB extracted against 11.32 dB on the
+schematic, and adding 25.7 fF to each base of the schematic reproduced it (8.33 dB). The straps now drop
+to Metal2 under the capacitors, which leaves 11.4 fF a base and 9.53 dB. The rest of the gap is open.
+
+Inner nets lost their names after extraction
+--------------------------------------------
+Magic named the symmetric fingers' nets arbitrarily, so bench probes such as a finger's Q1 collector no
+longer resolved. Each finger's mid, base and sbase nets and the replica bases now carry text labels in the
+top cell, and the benches probe them as ``xfingerNN_mid`` and ``xfingerNN_xq1``.
+
+Sense-ratio sweep missed fast_hot
+---------------------------------
+At fast_hot the bank already drew more than 5.5 mA at the start of the core bench's sweep, so its measure
+found nothing. The sweep starts at 0.5 V, and the deck refuses a sweep that does not cross 5.5 mA.
