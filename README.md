@@ -2,7 +2,11 @@
 
 mekra-trap is a 2.44 GHz power-amplifier macro for a Bluetooth-class radio on IHP SG13G2. An npn13G2 cascode delivers +8 dBm into 50 Ω from a 1.8 to 2.2 V rail. Series traps at the collector short the second and third harmonics, and a third trap with a series resistor sits at the output. A replica loop sets the quiescent current, and a 6-bit SAR search trims it once at power-up against the bench reference current.
 
-Every block is a hand-written SPICE subcircuit in `circuits/`, the calibration logic is SystemVerilog in `logic/`, and every bench is a plain ngspice deck in `benches/`. The whole macro is simulated as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim. Nothing is drawn yet.
+Every block is a hand-written SPICE subcircuit in `circuits/`, the calibration logic is SystemVerilog in `logic/`, and every bench is a plain ngspice deck in `benches/`. The whole macro is simulated as transistors, with the logic co-simulated in Icarus through ngspice's d_cosim. The core is drawn by `layout/core.py`, a klayout.db script that `make` runs, and every bench simulates its extracted netlist (capacitance only).
+
+![Drawn core](doc/core_layout.png)
+
+The picture is drawn by `make layout-picture`.
 
 ## Block diagram
 
@@ -24,7 +28,9 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, the calibration l
 
 | Block | File | Content |
 |---|---|---|
-| Core | `circuits/core.spice` | 32 Q1 fingers (npn13G2, Nx = 4) with their Q2 cascode fingers, 32 sense slivers (Nx = 1) and the sense cascode, 4 replica devices, ballasts, the sense load and R_ref, the 15 pF Miller capacitor and the bias-line bypass |
+| Core (drawn) | `circuits/core.spice`, `layout/core.py` | 32 Q1 fingers (npn13G2, Nx = 4) with their Q2 cascode fingers and coupling capacitors, 32 sense slivers (Nx = 1) and the sense cascode, 4 replica devices, ballasts, a shorted dummy finger at each end; 732.7 × 86.6 µm |
+| Loop capacitors | `circuits/loop_caps.spice` | The 15 pF Miller capacitor and the 8 pF bias-line bypass |
+| Sense load and reference | `circuits/sense_ref.spice` | The rsil sense load and R_ref |
 | Q1 bias op-amp | `circuits/opamp.spice` | Single-stage NMOS-input op-amp with a fast-growing PMOS output and a slow helper |
 | Q2 bias | `circuits/q2bias.spice` | V_BE multiplier with an rsil/rppd ratio and a cap_cmim bypass |
 | Trim DAC | `circuits/dac.spice` | 6-bit binary current-steering PMOS DAC with a fixed part of 0.68 of nominal |
@@ -55,10 +61,10 @@ Every block is a hand-written SPICE subcircuit in `circuits/`, the calibration l
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and from the sign-off run of CI,
+The table's figures are from the schematic, from the sign-off run of CI before the core was drawn,
 `signoff run signoff/mekra_trap.toml`, unless the last column says otherwise. "tt" is 2.0 V and 27 °C;
 the worst corner is the worst of tt, slow_cold (ss, 1.8 V, −40 °C), slow_hot (ss, 1.8 V, 85 °C) and
-fast_hot (ff, 2.2 V, 85 °C), with the row's own temperatures and supplies where it names them.
+fast_hot (ff, 2.2 V, 85 °C), with the row's own temperatures and supplies where it names them. On the extracted core, `signoff sim` at tt gave pq 17.40 mW, μ 1.093 and Pout 11.48 dBm after power-up (S21 is 1.8 dB lower than on the schematic), and stress gave V_CB 4.02 V; `signoff run signoff/mekra_trap_core.toml` passes DRC and LVS, with the core's own row sense_ratio at 0.2489 to 0.2493 (limits 0.2475 to 0.2525).
 
 | Row | Limit | tt | Worst, where | State |
 |---|---|---|---|---|
@@ -90,7 +96,7 @@ time on eight cores. Figures of the design review are in `doc/design_review.rst`
 
 ## Running it
 
-You need the sign-off command `signoff`, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, GNU make and Python 3 with NumPy and pytest. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
+You need the sign-off command `signoff`, KLayout's Python module, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, GNU make and Python 3 with NumPy and pytest. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
 
 The main job powers the macro up, calibrates it with the logic co-simulated and transmits at 0 dBm of drive, at the typical corner. It prints the output power, the trimmed quiescent current and the code:
 
@@ -104,4 +110,4 @@ The tests (the measurement scripts and the logic testbench) run with:
 make test
 ```
 
-The whole sign-off run is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, and the tx deck held to 3 µs of drive, which alone takes about 80 minutes of one core). `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
+The whole sign-off run, both configurations in `signoff/`, is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, and the tx deck held to 3 µs of drive, which alone takes about 80 minutes of one core). `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
