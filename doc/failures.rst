@@ -151,3 +151,13 @@ Sense-ratio sweep missed fast_hot
 ---------------------------------
 At fast_hot the bank already drew more than 5.5 mA at the start of the core bench's sweep, so its measure
 found nothing. The sweep starts at 0.5 V, and the deck refuses a sweep that does not cross 5.5 mA.
+
+Operating point lost on the extracted core at ss and 85 °C
+----------------------------------------------------------
+With the extracted core, sparam and loop at ss, 1.8 V and 85 °C met a singular matrix at the ballast nets
+when Newton started from the end of the start-up transient, fell back to a transient operating point and
+had not ended after 30 minutes in CI. The kit's rppd cells leave a small poly island at each end of the
+body, which the extraction ties down only by 1e15 Ω, and that conductance falls under the pivot tolerance.
+The small-signal supplies now set ``rshunt`` to 1 TΩ on every node (1 pA a volt). Newton then converges at
+that corner, and the same runs also lost most of their cost: at tt, sparam took 51 CPU s against 283 s
+and gave the same mu and S21 (``signoff sim sparam --corner tt``, extracted core).
