@@ -60,15 +60,29 @@ def measure(table):
     difference = table["sense"] - table["ref"]
     lsb = LSB_SHARE * window_mean(time, table["vdd"] - table["ref"], enable, done)
     worst = 0.0
+    currents = []
+    differences = []
     search = edges[(edges > enable) & (edges < done)]
     for edge in search:
         chosen = (time >= edge + 0.75 * CLOCK_PERIOD) & (time <= edge + CLOCK_PERIOD)
         if np.count_nonzero(chosen) < 2:
             raise MeasureError(f"too few samples in the cycle after {edge:.3g} s")
         worst = max(worst, float(np.ptp(difference[chosen])))
+        currents.append(float(np.mean(table["icc"][chosen])))
+        differences.append(float(np.mean(difference[chosen])))
     if len(search) == 0:
         raise MeasureError("no clock edge between the enable and CAL_DONE")
     figures["settle_lsb"] = worst / lsb
+
+    # Fit the settled trials for the current at which the comparator input crosses zero
+    # The trimmed current lands within one code step of this threshold, so the threshold carries the
+    # systematic error of the sense and reference paths without the code quantisation.
+    if len(search) < 3 or np.ptp(currents) <= 0:
+        raise MeasureError("too few distinct trials to fit the comparator threshold")
+    slope, offset = np.polyfit(currents, differences, 1)
+    if slope >= 0:
+        raise MeasureError("the comparator input does not fall as the current rises")
+    figures["iq_threshold_ma"] = 1e3 * (-offset / slope)
 
     bits = [f"code{bit}" for bit in range(6)]
     if all(name in table for name in bits):

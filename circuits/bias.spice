@@ -9,8 +9,10 @@ xmd iref iref vss vss sg13_hv_nmos w=100u l=5u ng=5 as=34p ad=34p ps=210u pd=210
 xmr rcas iref vss vss sg13_hv_nmos w=100u l=5u ng=5 as=34p ad=34p ps=210u pd=210u ; 1:1 copy of the diode, 500 um2
 xmrc isink_ref ncas rcas vss sg13_hv_nmos w=100u l=1u ng=5 as=34p ad=34p ps=210u pd=210u ; holds the copy at the diode's own drain voltage
 
-* bias the cascode gate
-xmk1 nk iref vss vss sg13_hv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=41u pd=41u ; one unit, 10 uA
+* bias the cascode gate from two stacked diodes
+* A diode copy under the stack would fight the PMOS feed and leave its drain, and so the copy's V_DS, to the
+* mismatch of two currents. Two diodes put the copy's drain at the reference diode's own V_GS.
+xmk1 nk nk vss vss sg13_hv_nmos w=20u l=5u ng=1 as=6.8p ad=6.8p ps=41u pd=41u ; same density as the reference diode
 xmk2 ncas ncas nk vss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=41u pd=41u ; same density as the cascode
 xmk3 ncas pgate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21u pd=21u ; 10 uA feed
 

@@ -6,7 +6,7 @@
 xrsense vdd sense vss rsil w=2u l=62u b=0      ; 219 ohm drops 0.30 V at 1.375 mA
 
 * reference resistor
-xrref vdd ref vss rsil w=2u l=1748u b=0        ; 6.06 kohm is 27.5 x 1.005 the sense load, so the SAR ends centred
+xrref vdd ref vss rsil w=2u l=1744u b=0        ; 6.05 kohm puts the threshold 0.5 % above 5.5 mA, so the SAR ends centred
 
 * estimated wire loads
 cwire_sense sense vss 0.05p                    ; 100 um of sense line to the comparator at 0.5 fF/um

@@ -11,6 +11,8 @@ import calibration  # noqa: E402
 from transmit import MeasureError  # noqa: E402
 
 VLOGIC = 1.2
+SENSE_GAIN = 55.0
+THRESHOLD = 5.5e-3 + 3e-3 / SENSE_GAIN
 
 
 def trim_record(done_edge=8, tau=20e-9, step_volts=3e-3, end=12e-6):
@@ -22,13 +24,15 @@ def trim_record(done_edge=8, tau=20e-9, step_volts=3e-3, end=12e-6):
     first_edge = 3.5e-6
     done_time = first_edge + (done_edge - 1) * 1e-6 + 1e-9
     cal_done = np.where(time >= done_time, VLOGIC, 0.0)
-    icc = np.where(time >= done_time, 5.5e-3, 5.2e-3)
     ref = np.full_like(time, 1.7)
     difference = np.zeros_like(time)
     for index in range(done_edge - 1):
         edge = first_edge + index * 1e-6
         after = time >= edge
         difference[after] += step_volts * (-1) ** index * (1 - np.exp(-(time[after] - edge) / tau))
+
+    # move the bank current with each trial, 55 mV of comparator input a milliampere about the threshold
+    icc = np.where(time >= enable_time, THRESHOLD - difference / SENSE_GAIN, 5.2e-3)
     return {
         "time": time, "icc": icc, "clk": clk, "cal_en": cal_en, "cal_done": cal_done,
         "sense": ref + difference, "ref": ref, "vdd": np.full_like(time, 2.0),
@@ -42,6 +46,7 @@ def test_known_search():
     assert figures["iq_ma"] == pytest.approx(5.5, abs=1e-6)
     assert figures["iq_untrimmed_ma"] == pytest.approx(5.2, abs=1e-6)
     assert figures["settle_lsb"] < 1e-3
+    assert figures["iq_threshold_ma"] == pytest.approx(1e3 * THRESHOLD, abs=1e-4)
 
 
 def test_slow_settling_is_seen():
