@@ -161,3 +161,14 @@ body, which the extraction ties down only by 1e15 Ω, and that conductance falls
 The small-signal supplies now set ``rshunt`` to 1 TΩ on every node (1 pA a volt). Newton then converges at
 that corner, and the same runs also lost most of their cost: at tt, sparam took 51 CPU s against 283 s
 and gave the same mu and S21 (``signoff sim sparam --corner tt``, extracted core).
+
+Trim threshold moved with the corners
+-------------------------------------
+Without mismatch, the current at which the comparator input crosses zero (fitted over the search's settled
+trials) lay at 5.492 mA at slow_cold and 5.551 mA at fast_hot, a spread of 1.1 %. The cascode of the
+reference copy took its gate from a diode stacked on a copy of the IREF diode, and that copy fought the
+PMOS feed, so the drain under the cascode, and with it the copy's V_DS, was left to the difference of two
+currents. The gate now comes from two stacked diodes, which hold the copy's drain at the reference diode's
+own V_GS, and R_ref was shortened from 1748 to 1744 µm to bring the threshold back to 0.5 % above 5.5 mA.
+``signoff sim trim --samples 0`` at the four corners (extracted core) then gives thresholds of 5.520 to
+5.536 mA against 5.528 mA, within 0.15 %.
