@@ -69,10 +69,14 @@ def main():
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--extracted", help="extracted core netlist to simulate in place of the schematic core")
     args = parser.parse_args()
 
     os.makedirs(args.folder, exist_ok=True)
-    cells = "".join(inline(os.path.join(ROOT, "circuits", f"{cell}.spice")) for cell in CELLS)
+    sources = {cell: os.path.join(ROOT, "circuits", f"{cell}.spice") for cell in CELLS}
+    if args.extracted:
+        sources["core"] = os.path.abspath(args.extracted)
+    cells = "".join(inline(sources[cell]) for cell in CELLS)
     deck = inline(os.path.abspath(args.deck))
     title, _, body = deck.partition("\n")
     text = title + "\n" + header(args.corner, args.vdd, args.temp) + cells + body
