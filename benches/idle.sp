@@ -9,6 +9,9 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
 
+* keep only what the search and the measures read
+.save v(comp) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl)
+
 .param run_time = 10u
 .include $ROOT/benches/startup.inc
 .include $ROOT/benches/code_search.inc
@@ -16,6 +19,8 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mek
 * settle with the final code and average every supply over the last microsecond
 .control
 resume
+let steps_per_us = length(time)/(run_time_cs*1e6)
+echo "steps_per_us = $&steps_per_us"
 meas tran icc avg i(vcc) from=9u to=10u
 meas tran idd avg i(vdd) from=9u to=10u
 meas tran iddl avg i(vddl) from=9u to=10u

@@ -18,6 +18,12 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 
+* keep only what the record reads
+.save v(amp) v(src) v(rfin) v(rfout) v(vcc) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl) v(cal_done)
++ v(xdut.xanalog.bline) v(xdut.xanalog.xsplit.vb2) v(xdut.xanalog.xsplit.xcore.xfinger01_mid)
++ v(xdut.xanalog.xsplit.col) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
++ v(xdut.code5)
+
 * No global step limit, so the step is small only once the drive is on.
 .control
 set num_threads=1

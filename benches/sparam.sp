@@ -9,12 +9,18 @@ vport2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
 
+* Keep only the comparator output through the start-up, which the search reads. The delete before
+* the operating point clears this list, so the small-signal runs keep every vector.
+.save v(comp)
+
 .param run_time = 9u
 .include $ROOT/benches/startup.inc
 .include $ROOT/benches/code_search.inc
 
 .control
 resume
+let steps_per_us = length(time)/(run_time_cs*1e6)
+echo "steps_per_us = $&steps_per_us"
 delete all
 
 * Take the operating point by Newton from the end of the start-up transient. From zero, Newton and gmin

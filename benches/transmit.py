@@ -167,6 +167,17 @@ def available_dbm(amplitude):
     return dbm(amplitude ** 2 / (8 * SOURCE_OHM))
 
 
+def steps_per_period(time, start, stop, f0=F0):
+    """Simulator steps a period of the carrier between start and stop."""
+    inside = np.count_nonzero((time > start) & (time <= stop))
+    return inside / ((stop - start) * f0)
+
+
+def steps_name(pavs_dbm):
+    sign = "m" if pavs_dbm < -0.05 else "p"
+    return f"steps_per_period_{sign}{abs(round(pavs_dbm))}"
+
+
 def drive_steps(table, loop_tau=LOOP_TAU_S, f0=F0):
     """Settled figures of every drive plateau, and the quiescent values before the drive."""
     need(table, "time", "amp", "src", "rfin", "rfout")
@@ -186,6 +197,7 @@ def drive_steps(table, loop_tau=LOOP_TAU_S, f0=F0):
         late["pout_dbm"] = dbm(late["pout_w"])
         late["pae_pct"] = 100 * (late["pout_w"] - late["pin_w"]) / late["pdc_w"]
         late["stop"] = stop
+        late["steps_per_period"] = steps_per_period(table["time"], start, stop, f0)
         late["unsettled"] = unsettled(early, late)
         results.append(late)
 
@@ -233,7 +245,7 @@ def report_steps(steps):
         state = "settled" if not step["unsettled"] else "UNSETTLED (" + "; ".join(step["unsettled"]) + ")"
         print(f"step {step['pavs_dbm']:+6.2f} dBm in: Pout {step['pout_dbm']:+6.2f} dBm, "
               f"PAE {step['pae_pct']:5.1f} %, H2 {step['h2_dbc']:6.1f} dBc, H3 {step['h3_dbc']:6.1f} dBc, "
-              f"Pdc {1e3 * step['pdc_w']:6.2f} mW, {state}")
+              f"Pdc {1e3 * step['pdc_w']:6.2f} mW, {step['steps_per_period']:.0f} steps a period, {state}")
 
 
 def require_settled(steps):
@@ -252,6 +264,8 @@ def measure_tx(table, loop_tau):
         "h2_dbc": at_output(steps, 8.0, "h2_dbc"),
         "h3_dbc": at_output(steps, 8.0, "h3_dbc"),
     }
+    for step in steps:
+        figures[steps_name(step["pavs_dbm"])] = step["steps_per_period"]
     if "q1c" in table:
         figures["q1_vce_min_v"] = min(window_extreme(table, "q1c", step["stop"], largest=False) for step in steps)
     if quiescent:
@@ -298,6 +312,8 @@ def measure_powerup(table, loop_tau, iq_min_ma, iq_max_ma):
         figures["code"] = sum(1 << bit for bit, on in enumerate(bits) if on)
     done = mean(table["time"], table["cal_done"], steps[0]["stop"] - WINDOW_PERIODS / F0, steps[0]["stop"])
     figures["cal_done"] = 1 if done > float(np.max(table["vddl"])) / 2 else 0
+    for step in steps:
+        figures[steps_name(step["pavs_dbm"])] = step["steps_per_period"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -9,9 +9,15 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 
+* keep only what the record reads
+.save i(vcc) v(clk) v(cal_en) v(cal_done) v(xdut.xanalog.xsplit.sense) v(xdut.xanalog.xsplit.ref) v(vdd) v(vddl)
++ v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4) v(xdut.code5)
+
 .control
 set num_threads=1
 tran 1n 12u uic
+let steps_per_us = length(time)/12
+echo "steps_per_us = $&steps_per_us"
 let icc = -i(vcc)
 let clk = v(CLK)
 let cal_en = v(CAL_EN)

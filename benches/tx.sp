@@ -5,5 +5,9 @@ tx: drive sweep with settled steps
 
 * no extra hold on the last plateau
 .param hold_last = 0
+
+* keep only what the search and the record read
+.save v(amp) v(src) v(rfin) v(rfout) v(comp) v(vcc) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl)
++ v(xdut.bline) v(xdut.xsplit.vb2) v(xdut.xsplit.xcore.xfinger01_mid) v(xdut.xsplit.col)
 .include $ROOT/benches/tx_drive.inc
 .end

@@ -6,7 +6,7 @@
 * The load's gate sits on vss, so the stage has one DC solution; a cross-coupled latch has two and left
 * the whole macro without an operating point. With the input high it draws 1.3 to 3.9 uA from vdd.
 xmpull out_n in vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overpowers the load by far at vlogic = 1.08 V, out_n low within 20 mV
-xmload out_n vss vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long and narrow for the static current, still lifts a bit-5 switch gate in 35 ns
+xmload out_n vss vdd vdd sg13_hv_pmos w=0.5u l=6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; long and narrow for the static current, still lifts a bit-5 switch gate within 35 ns
 
 * restore the true output on vdd
 xminvn out out_n vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives a DAC switch gate

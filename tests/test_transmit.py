@@ -61,6 +61,13 @@ def test_tx_figures_from_known_record():
     assert figures["h3_dbc"] == pytest.approx(-60.0, abs=0.05)
 
 
+def test_steps_a_period_are_counted_for_each_plateau():
+    table = drive_record([-5.0, 0.0, 2.0], points_per_period=64)
+    figures = transmit.measure_tx(table, 50e-9)
+    for name in ("steps_per_period_m5", "steps_per_period_p0", "steps_per_period_p2"):
+        assert figures[name] == pytest.approx(64, rel=0.01)
+
+
 def test_pout_catches_factor_of_two():
     table = drive_record([0.0])
     table["rfout"] = 2 * table["rfout"]
