@@ -20,7 +20,7 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mek
 .include $ROOT/benches/startup.inc
 .include $ROOT/benches/code_search.inc
 
-* pause at 9 us, a whole number of carrier periods
+* pause where the drive begins
 .csparam drive_a1_cs = {a1}
 .csparam drive_a2_cs = {a2}
 .csparam drive_a3_cs = {a3}
