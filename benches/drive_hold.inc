@@ -5,8 +5,8 @@
 * transient's stop time must allow for. The deck also sets drive_hold_last, the extra time of the
 * last plateau, and the bias nodes drive_bline and drive_vb2.
 .control
-let drive_gap = 180e-9
-let drive_window = 25e-9
+let drive_gap = 200e-9
+let drive_window = 4.1e-9
 let drive_grid = 100e-12
 let drive_chunk = 10e-9
 let drive_now = drive_start
@@ -33,11 +33,12 @@ while drive_index < length(drive_levels)
     resume
     let drive_now = time[length(time) - 1]
 
-    * Compare two windows 180 ns apart (three loop time constants of the slowest corner) within half
-    * the tolerances of the settled-envelope rule. A window is 61 periods, exactly 25 ns, and ends on
-    * a 100 ps grid, because the times passed to meas keep six digits, and a window that is not a
-    * whole number of periods reads the carrier's ripple in the supply currents as drift. Means come
-    * from integ, since avg wandered by 0.1 % from one window to the next on the supply currents.
+    * Compare two windows of 4.1 ns, about 10 periods, within half the tolerances of the
+    * settled-envelope rule. The times passed to meas keep six digits, so the windows end on a 100 ps
+    * grid and lie 200 ns apart, which is 488 whole periods and more than three loop time constants
+    * of the slowest corner. Both then start at the same phase of the carrier, and its ripple in the
+    * supply currents cancels between them. Means come from integ, since avg wandered by 0.1 % from
+    * one window to the next.
     let drive_late_to = drive_grid*floor(drive_now/drive_grid)
     let drive_late_from = drive_late_to - drive_window
     let drive_early_to = drive_late_to - drive_gap
