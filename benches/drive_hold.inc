@@ -5,7 +5,7 @@
 * transient's stop time must allow for. The deck also sets drive_hold_last, the extra time of the
 * last plateau, and the bias nodes drive_bline and drive_vb2.
 .control
-let drive_gap = 200e-9
+let drive_gap = 180e-9
 let drive_window = 4.1e-9
 let drive_grid = 100e-12
 let drive_chunk = 10e-9
@@ -33,12 +33,11 @@ while drive_index < length(drive_levels)
     resume
     let drive_now = time[length(time) - 1]
 
-    * Compare two windows of 4.1 ns, about 10 periods, within half the tolerances of the
-    * settled-envelope rule. The times passed to meas keep six digits, so the windows end on a 100 ps
-    * grid and lie 200 ns apart, which is 488 whole periods and more than three loop time constants
-    * of the slowest corner. Both then start at the same phase of the carrier, and its ripple in the
-    * supply currents cancels between them. Means come from integ, since avg wandered by 0.1 % from
-    * one window to the next.
+    * Compare two windows 180 ns apart, three loop time constants of the slowest corner, within half
+    * the tolerances of the settled-envelope rule. The gap must be the rule's own, since the supply
+    * currents ring at fast_hot and windows 200 ns apart missed it. The times passed to meas keep six
+    * digits, so the windows end on a 100 ps grid and last 4.1 ns, the nearest to 10 periods. Means
+    * come from integ, since avg wandered by 0.1 % from one window to the next.
     let drive_late_to = drive_grid*floor(drive_now/drive_grid)
     let drive_late_from = drive_late_to - drive_window
     let drive_early_to = drive_late_to - drive_gap
