@@ -6,8 +6,9 @@ powerup: supply ramp, calibration with the logic co-simulated, then transmit
 .param cal_start = 2.2u
 .include $ROOT/benches/logic_pins.inc
 
-* 0 dBm available from 10 us, once the calibration is done, held until settled
-vamp amp 0 dc 0
+* 0 dBm available from 10 us, once the calibration is done, held for three loop time constants
+* of the slowest corner (3 x 60 ns) and a window after the bias has settled
+vamp amp 0 pwl(0 0 10u 0 {10u+1n} {sqrt(0.4)} 11u {sqrt(0.4)})
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
 rload RFOUT 0 50
@@ -23,23 +24,10 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 + v(xdut.xanalog.xsplit.col) v(xdut.code0) v(xdut.code1) v(xdut.code2) v(xdut.code3) v(xdut.code4)
 + v(xdut.code5)
 
-* No global step limit, so the step is small only once the drive is on. The stop time leaves room
-* for the longest hold.
-.csparam drive_a_cs = {sqrt(0.4)}
+* No global step limit, so the step is small only once the drive is on.
 .control
 set num_threads=1
-stop when time = 10u
-tran 1n 11.1u uic
-let drive_levels = drive_a_cs
-let drive_start = 10e-6
-let drive_hold_last = 0
-set drive_bline = xdut.xanalog.bline
-set drive_vb2 = xdut.xanalog.xsplit.vb2
-.endc
-.include $ROOT/benches/drive_hold.inc
-
-* hand the bias nodes and the calibration to the record
-.control
+tran 1n 10.451u uic
 let bline = v(xdut.xanalog.bline)
 let vb2 = v(xdut.xanalog.xsplit.vb2)
 let q1c = v(xdut.xanalog.xsplit.xcore.xfinger01_mid)
