@@ -7,7 +7,7 @@ CONFIG := signoff/mekra_trap.toml
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued
+.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half
 
 all: logic layout
 
@@ -53,7 +53,11 @@ test: all deps
 
 # Design-review decks, one corner each (doc/design_review.rst)
 REVIEW := $(BUILD)/review
-review: review-dac-step review-trim-residue review-trim-1meg review-tx-continued
+review: review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half
+
+# extract the core for the review decks that run the transmit chain
+$(REVIEW)/extracted/core.spice: $(BUILD)/layout/core.gds
+	signoff extract $(CONFIG) core --to $(REVIEW)/extracted
 
 review-dac-step: all
 	python3 benches/review/run.py benches/review/dac_step.sp $(REVIEW)/dac_step_tt --corner tt
@@ -70,9 +74,16 @@ review-trim-1meg: all
 	SIGNOFF_DIR=$(REVIEW)/trim_1meg python3 benches/calibration.py
 
 # about 80 minutes of one core
-review-tx-continued: all
-	python3 benches/review/run.py benches/review/tx_continued.sp $(REVIEW)/tx_continued --corner tt
+review-tx-continued: all $(REVIEW)/extracted/core.spice
+	python3 benches/review/run.py benches/review/tx_continued.sp $(REVIEW)/tx_continued --corner tt \
+		--extracted $(REVIEW)/extracted/core.spice
 	SIGNOFF_DIR=$(REVIEW)/tx_continued python3 benches/review/continued.py
+
+# the tx deck at half the step, about twice the bench's time
+review-tx-half: all $(REVIEW)/extracted/core.spice
+	python3 benches/review/run.py benches/review/tx_half.sp $(REVIEW)/tx_half --corner tt \
+		--extracted $(REVIEW)/extracted/core.spice
+	SIGNOFF_DIR=$(REVIEW)/tx_half python3 benches/transmit.py tx
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,18 @@
+tx_half: the drive sweep at half the step
+
+.include $ROOT/circuits/mekra_trap.spice
+.include $ROOT/benches/supplies.inc
+
+* Cut the truncation-error tolerance eightfold before the transient. With gear's second order the error
+* goes as the cube of the step, so the step halves wherever the error sets it.
+.control
+option trtol=0.125
+.endc
+
+.param hold_last = 0
+
+* keep what the bench keeps
+.save v(amp) v(src) v(rfin) v(rfout) v(comp) v(vcc) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl)
++ v(xdut.bline) v(xdut.xsplit.vb2) v(xdut.xsplit.xcore.xfinger01_mid) v(xdut.xsplit.col)
+.include $ROOT/benches/tx_drive.inc
+.end
