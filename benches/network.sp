@@ -67,6 +67,26 @@ foreach corner typ wcs bcs
   * sweep 0.1 to 30 GHz
   ac dec 1000 0.1e9 30e9
 
+  * collector peak from 3.5f0 to 8f0, where the traps and choke ring with the bank
+  let zband = mag(v(col))
+  let zband_max = 0
+  let f_band = 0
+  let i = 0
+  let n = length(zband)
+  while i < n
+    if real(frequency[i]) ge 8.54e9
+      if real(frequency[i]) le 19.52e9
+        if zband[i] gt zband_max
+          let zband_max = zband[i]
+          let f_band = real(frequency[i])/1e9
+        end
+      end
+    end
+    let i = i + 1
+  end
+  echo "zcol_max_band_$corner = $&zband_max"
+  echo "zcol_max_band_freq_ghz_$corner = $&f_band"
+
   * output reflection with the collector open
   let s22 = (v(port) - 50)/(v(port) + 50)
   let inv = 1/mag(s22)

@@ -272,6 +272,23 @@ def measure_stress(table, loop_tau):
     start, stop = window(step["stop"])
     chosen = (time >= start) & (time <= stop)
     figures = {"vcb_q2_v": float(np.max(table["col"][chosen] - table["vb2"][chosen]))}
+    figures["steps_per_period"] = (np.count_nonzero(chosen) - 1) / WINDOW_PERIODS
+
+    # collector spectrum at f0 and where the traps and choke used to ring
+    figures["col_f0_v"] = abs(tone(time, table["col"], start, stop, 1))
+    ringing = 0.0
+    for harmonic in (4, 5, 6, 7):
+        amplitude = abs(tone(time, table["col"], start, stop, harmonic))
+        figures[f"col_{harmonic}f0_v"] = amplitude
+        ringing += amplitude
+    figures["col_4to7f0_sum_pct"] = 100 * ringing / figures["col_f0_v"]
+    figures["col_min_v"] = float(np.min(table["col"][chosen]))
+    figures["col_max_v"] = float(np.max(table["col"][chosen]))
+
+    if "q1c" in table:
+        figures["q1_vce_min_v"] = window_extreme(table, "q1c", stop, largest=False)
+    if "ic_q2" in table:
+        figures["ic_q2_peak_ma"] = 1e3 * window_extreme(table, "ic_q2", stop)
     if quiescent:
         for name in ("bline", "vb2"):
             if name in quiescent:
