@@ -151,3 +151,42 @@ Sense-ratio sweep missed fast_hot
 ---------------------------------
 At fast_hot the bank already drew more than 5.5 mA at the start of the core bench's sweep, so its measure
 found nothing. The sweep starts at 0.5 V, and the deck refuses a sweep that does not cross 5.5 mA.
+
+Collector damper alone left V_CB at 3.25 V
+-------------------------------------------
+With the collector damper in place and the first Q2 bias (580 Ω feed, 9 pF bypass), stress on the extracted
+core at tt, 2.2 V and 85 °C read 3.25 V of V_CB, down from 4.02 V. The 6f0 ringing was gone, 0.09 V against
+0.83 V, but Q2 still saturated, its bases drew 1.08 mA, VB2 sagged 95 mV and 4f0 to 7f0 still summed to 28 % of
+the 2.13 V at f0, mostly at 4f0 and 5f0. tx at tt gave 11.43 dBm at 0 dBm of drive, a peak PAE of 45.2 %, H2
+−60.3 dBc and H3 −59.8 dBc. A stiff VB2 leaves the collector's whole swing across Q2's base-collector junction.
+
+Small Q2 bypass cost output power
+---------------------------------
+A 190 Ω feed with an Nx = 8 multiplier, whose base is held at RF by 10 pF, keeps VB2 at its DC value under
+drive, while a small bypass lets VB2 ride with the collector through Q2's base-collector capacitance. The
+bypass then sets both V_CB and the gain. These runs are stress and tx on the extracted core at tt.
+
+==========  ========  ===========  ========  =========  =========  ===============
+Bypass      V_CB      Pout         PAE       H2         H3         Q1 least V_CE
+==========  ========  ===========  ========  =========  =========  ===============
+0.94 pF     2.28 V    8.50 dBm     25.7 %    −60.2 dBc  −62.2 dBc  0.31 V
+2 pF        2.64 V    9.83 dBm     34.0 %    −59.8 dBc  −60.4 dBc  0.38 V
+3 pF        2.79 V    10.44 dBm    37.5 %    −60.1 dBc  −60.0 dBc  0.39 V
+==========  ========  ===========  ========  =========  =========  ===============
+
+At 0.94 pF Q2's bases drew only 36 µA and 4f0 to 7f0 summed to 4.6 % of f0, but the output power at tt came
+within 0.5 dB of the row. The bypass is 3 pF, which keeps V_CB under 3.0 V with 1 dB of the output power
+given up. V_CB is then over the 2.6 V budget, since 4f0 to 7f0 still sum to 19 % of f0, mostly at 4f0 and 5f0.
+
+Output power at fast_hot with the 3 pF bypass
+---------------------------------------------
+With the 3 pF bypass, stress at 2.2 V and 85 °C read 2.79 V of V_CB at tt, 2.70 V at slow_hot and 2.85 V at
+fast_hot, so the row holds at all three. tx then gave 7.96 dBm at fast_hot and 8.22 dBm at slow_hot, against
+the 8 dBm row and the 8.5 dBm budget at slow_hot, and H2 at slow_hot was −46.7 dBc against the −50 dBc budget.
+At slow_hot under stress VB2 also sagged 24 mV with 0.80 mA of Q2 base current, over the 20 mV budget.
+
+A 5 pF bypass with the ratio string's lower resistor cut from 4.4 to 3.7 kΩ, which lifts VB2 by about 0.1 V to
+take back through the clamp what the larger bypass adds to V_CB, gave 8.50 dBm and a peak PAE of 24.8 % in tx at
+fast_hot, with H2 −62.9 dBc, H3 −60.7 dBc and Q1's least V_CE 0.57 V. Its stress run at fast_hot stopped at
+9.06 µs, 60 ns into the drive, on a timestep too small in the multiplier transistor, so it gave no V_CB and the
+bypass stays at 3 pF.
