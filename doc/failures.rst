@@ -188,5 +188,6 @@ At slow_hot under stress VB2 also sagged 24 mV with 0.80 mA of Q2 base current, 
 A 5 pF bypass with the ratio string's lower resistor cut from 4.4 to 3.7 kΩ, which lifts VB2 by about 0.1 V to
 take back through the clamp what the larger bypass adds to V_CB, gave 8.50 dBm and a peak PAE of 24.8 % in tx at
 fast_hot, with H2 −62.9 dBc, H3 −60.7 dBc and Q1's least V_CE 0.57 V. Its stress run at fast_hot stopped at
-9.06 µs, 57 ns into the drive, on a timestep too small in the multiplier transistor, so it gave no V_CB and the
-bypass stays at 3 pF.
+9.06 µs, 57 ns into the drive, on a timestep too small in the multiplier transistor. At tt the same change read
+2.86 V of V_CB, up from 2.79 V, with 1.57 mA of Q2 base current, a 41 mV sag of VB2 and 4f0 to 7f0 at 29 % of
+f0, so the higher VB2 did not take back what the larger bypass added, and the bypass stays at 3 pF.
