@@ -13,14 +13,14 @@ xc3f t3 vss cap_cmim w=25.05u l=25.05u     ; 0.945 pF with perimeter
 
 * series arm
 xl2 col s1 coil l=4.5n                     ; series arm of the pi, sized up for H2 rejection with detuned traps
-xcb s1 rfout cap_cmim w=39.44u l=39.44u    ; 2.34 pF, up from 2.26 pF to take back the collector damper's susceptance at f0
+xcb s1 rfout cap_cmim w=39.44u l=39.44u    ; 2.34 pF takes back the collector damper's susceptance at f0
 
 * collector damper
 * The trap coils and the choke ring with the bank capacitance near 6f0, where the coil loss is small.
 * This branch loads the collector above 3f0 and returns to VCC, so it carries no DC.
 xrcdamp col cd1 vss rppd w=12u l=0.65u b=0 ; 20 ohm holds |Z_col| under about 42 ohm from 3.5f0 to 8f0
 xlcdamp cd1 vcc coil l=6.08n               ; tank resonant at f0, so the branch costs little at f0
-xccdamp cd1 vcc cap_cmim w=21.55u l=21.55u ; 0.7 pF, a few ohms above 3f0
+xccdamp cd1 vcc cap_cmim w=21.55u l=21.55u ; 0.7 pF, about 16 ohm at 6f0
 
 * output trap
 xlout rfout o1 coil l=2.0n                 ; output trap coil as specified
