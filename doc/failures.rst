@@ -212,3 +212,10 @@ fast_hot, with H2 −62.9 dBc, H3 −60.7 dBc and Q1's least V_CE 0.57 V. Its st
 9.06 µs, 57 ns into the drive, on a timestep too small in the multiplier transistor. At tt the same change read
 2.86 V of V_CB, up from 2.79 V, with 1.57 mA of Q2 base current, a 41 mV sag of VB2 and 4f0 to 7f0 at 29 % of
 f0, so the higher VB2 did not take back what the larger bypass added, and the bypass stays at 3 pF.
+
+A 4 pF bypass with the first ratio string was tried between the two. stress at 2.2 V and 85 °C read 2.88 V
+of V_CB at tt, 2.79 V at slow_hot and 2.94 V at fast_hot, and tx gave 10.81 dBm and a peak PAE of 38.7 % at
+tt, with H2 −59.7 dBc and H3 −59.5 dBc, and 8.57 dBm at slow_hot. At fast_hot the 0 dBm step gave 8.17 dBm,
+but the +2 dBm step ended unsettled, its logic-rail current still moving by 1.55 % between the windows, so the
+bench printed no figure there. The bypass stays at 3 pF, and the output power at fast_hot stays open at
+7.96 dBm. These three bypass values are the three attempts on that row.
