@@ -196,8 +196,7 @@ Bypass      V_CB      Pout         PAE       H2         H3         Q1 least V_CE
 ==========  ========  ===========  ========  =========  =========  ===============
 
 At 0.94 pF Q2's bases drew only 36 µA and 4f0 to 7f0 summed to 4.6 % of f0, but the output power at tt came
-within 0.5 dB of the row. The bypass is 3 pF, which keeps V_CB under 3.0 V with 1 dB of the output power
-given up. V_CB is then over the 2.6 V budget, since 4f0 to 7f0 still sum to 19 % of f0, mostly at 4f0 and 5f0.
+within 0.5 dB of the row. A 3 pF bypass kept V_CB under 3.0 V with 1 dB of the output power given up. V_CB is then over the 2.6 V budget, since 4f0 to 7f0 still sum to 19 % of f0, mostly at 4f0 and 5f0.
 
 Output power at fast_hot with the 3 pF bypass
 ---------------------------------------------
@@ -211,11 +210,22 @@ take back through the clamp what the larger bypass adds to V_CB, gave 8.50 dBm a
 fast_hot, with H2 −62.9 dBc, H3 −60.7 dBc and Q1's least V_CE 0.57 V. Its stress run at fast_hot stopped at
 9.06 µs, 57 ns into the drive, on a timestep too small in the multiplier transistor. At tt the same change read
 2.86 V of V_CB, up from 2.79 V, with 1.57 mA of Q2 base current, a 41 mV sag of VB2 and 4f0 to 7f0 at 29 % of
-f0, so the higher VB2 did not take back what the larger bypass added, and the bypass stays at 3 pF.
+f0, so the higher VB2 did not take back what the larger bypass added.
 
 A 4 pF bypass with the first ratio string was tried between the two. stress at 2.2 V and 85 °C read 2.88 V
 of V_CB at tt, 2.79 V at slow_hot and 2.94 V at fast_hot, and tx gave 10.81 dBm and a peak PAE of 38.7 % at
 tt, with H2 −59.7 dBc and H3 −59.5 dBc, and 8.57 dBm at slow_hot. At fast_hot the 0 dBm step gave 8.17 dBm,
 but the +2 dBm step ended unsettled, its logic-rail current still moving by 1.55 % between the windows, so the
-bench printed no figure there. The bypass stays at 3 pF, and the output power at fast_hot stays open at
-7.96 dBm. These three bypass values are the three attempts on that row.
+bench printed no figure there.
+
+Stiffer Q2 feed lost the operating point at fast_hot
+----------------------------------------------------
+With the 190 Ω feed, the Nx = 8 multiplier and the 3 pF bypass, Newton from the end of the start-up transient
+failed at ff, 2.2 V and 85 °C in sparam and loop, and at −40 °C too in loop once KLU was tried
+(``signoff sim`` at fast_hot, extracted core), while the first Q2 bias converged there with the collector
+damper in place. The stiffer feed was therefore not landed: the macro keeps the collector damper with the
+first Q2 bias, and vcb_q2 stays open at 3.25 V at tt. The three attempts on the row are the damper alone
+(3.25 V), the stiffer feed with a 3 pF bypass (2.70 to 2.85 V at the three corners, but 7.96 dBm at
+fast_hot and no operating point there) and the same feed with 4 and 5 pF (2.88 to 2.94 V, a transmit step
+left unsettled and a stress run stopped). A feed that meets V_CB and the output power together, with an
+operating point that the benches find at every corner, is still to be found.
