@@ -2,12 +2,14 @@ Design review
 =============
 
 The plan was reviewed by reading, against the specification, before any circuit existed (findings R1 to
-R13), and a second reading added two cases (S1 and S2). The table keeps every finding with its failing case,
-its severity, the fix taken and the run that covers it, with that run's result. A result is from the
-schematic; none is from an extracted layout, because nothing is drawn yet. Runs named "CI" are the
-sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make review-*`` are
-the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs named
-``signoff sim`` were made with that command while designing. A finding that a run showed still open is
+R13), and a second reading added two cases (S1 and S2). The first circuit was then reviewed as netlists and
+waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The table keeps every finding with
+its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
+"CI" are the sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make
+review-*`` are the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs
+named ``signoff sim`` were made with that command while designing. Since the core was drawn, every bench
+simulates its extracted netlist (capacitance only), so a result is from the extracted core unless it says
+schematic; the network deck holds no core and is a schematic run. A finding that a run showed still open is
 marked **open**.
 
 .. list-table::
@@ -33,9 +35,10 @@ marked **open**.
        damper tank of 1 to 2 nH detunes with cap_cmim.
      - serious
      - Named π match; damper tank of 16 nH; collector load 47 Ω ± 5 %; loss budget 0.45 dB.
-     - ``make network``: \|Z_col\| at f0 47.0 Ω (typ), 45.4 Ω (wcs), 47.6 Ω (bcs), all within 47 Ω ± 5 %. Loss
-       0.53, 0.58 and 0.50 dB: **open**, over the 0.45 dB budget by up to 0.13 dB. CI at slow_hot: row pout
-       10.45 dBm at 0 dBm of drive.
+     - ``make network`` with the collector damper (L1): \|Z_col\| at f0 47.3 Ω (typ), 45.4 Ω (wcs),
+       47.2 Ω (bcs), all within 47 Ω ± 5 %, at 0.4°, −10.8° and +12.1°. Loss 0.594, 0.648 and 0.565 dB:
+       **open**, over the 0.45 dB budget by up to 0.20 dB (before the damper 0.53, 0.58 and 0.50 dB; the
+       choke and L2 cost about 0.2 dB each).
    * - R3
      - A five-transistor NMOS-input op-amp cannot pull its output down to the replica's V_BE of 0.77 V.
      - fatal
@@ -113,10 +116,12 @@ marked **open**.
      - serious
      - Sliver ballast four times a finger's; IREF from 50 MΩ into a pin below 1 V; R_ref 1.005 times the
        nominal ratio.
-     - CI, trim without mismatch: 5.481 mA at tt (−0.35 %), code 34, and 5.449 mA at slow_cold (−0.93 %):
-       **open** at slow_cold against the 0.5 % of the fix; the row's 16 samples still hold with room.
-       ``make review-trim-1meg`` (tt): 5.396 mA with a 1 MΩ source, 1.5 % below the 50 MΩ run, same code. CI, slow_cold, 16 mismatch samples (every sample printed in the run's table): trimmed 5.247 to
-       5.644 mA, untrimmed 4.854 to 5.910 mA.
+     - ``signoff sim ... trim --samples 0`` at the four corners: the comparator threshold, fitted over the
+       search's settled trials, lies at 5.529 (tt), 5.527 (slow_cold), 5.536 (slow_hot) and 5.520 mA
+       (fast_hot) against the 5.528 mA of the fix, within 0.15 %, after the cascode fix of L4 (before it,
+       5.492 to 5.551 mA). The trimmed current then lies one code step of about 1 % under the threshold or
+       less: 5.484 to 5.518 mA (−0.28 to +0.33 %). ``make review-trim-1meg`` (tt, schematic, before the
+       core was drawn): 5.396 mA with a 1 MΩ source, 1.5 % below the 50 MΩ run, same code.
    * - R11
      - The replica's V_CE at 0.75·VDD is 1.65 V at 2.2 V, over the model's 1.6 V, and the DAC has only
        0.45 V at 1.8 V.
@@ -175,11 +180,75 @@ marked **open**.
      - serious
      - Collector bus of 20 µm TopMetal2, its resistance worked by hand in layout/core.py.
      - Hand calculation: 0.40 Ω end to end, 3.5 mV to the end fingers with the bus fed at its centre,
-       1.75 mA/µm. The stress figure of the peak current on the damped network is not landed yet.
-   * - L1, L2, L3, L4, L6, M1 to M4
-     - See the architecture's revision.
-     - —
-     - Not landed yet: the collector damper, the Q2 feed, the cheaper benches and the trim centring were
-       drawn up and run at single corners, but not merged.
-     - **Open**, listed in signoff/pending (vcb_q2, budget, margins). L6: the locked vcb_q2 row now runs at
-       tt, slow_hot and fast_hot.
+       1.75 mA/µm at 70 mA. stress now prints the peak collector current as the sum of the 32 Q2 collector
+       currents: 92 to 105 mA at the three stress corners with the 190 Ω Q2 feed that was tried (L2), which
+       is 2.6 mA/µm in the 20 µm bus and 5 mV to the end fingers. The current-density rule of TopMetal2 was
+       not checked.
+   * - L1
+     - The collector rings at 6f0 (0.83 V at +6 dBm) from the trap coils and choke with the bank's
+       capacitance, and sets Q2's V_CB.
+     - fatal
+     - Collector damper: 20 Ω of rppd in series with an f0 tank (6.08 nH with 0.7 pF) from the collector to
+       VCC, with Cb resized to 2.34 pF to keep Z_col(f0).
+     - ``make network``: largest \|Z_col\| from 3.5f0 to 8f0 37.8 Ω (typ), 35.1 Ω (wcs), 41.2 Ω (bcs),
+       against about 2 kΩ before; the damper costs 0.055 dB. ``signoff sim ... stress --corner tt``: 6f0 at
+       the collector 0.09 V against 0.83 V, V_CB 3.25 V against 4.02 V; 4f0 to 7f0 still sum to 28 % of f0,
+       mostly at 4f0 and 5f0: **open**, the row vcb_q2 is missed (L2). tx at tt: 11.43 dBm, peak PAE 45.2 %,
+       H2 −60.3 dBc, H3 −59.8 dBc.
+   * - L2
+     - Q2 saturates at nominal drive, and VB2 cannot source its base current.
+     - serious
+     - A 190 Ω feed with an Nx = 8 multiplier whose base is held by 10 pF, and a small VB2 bypass so that
+       VB2 rides with the collector, was tried and not landed.
+     - ``signoff sim ... stress`` with the 3 pF bypass: V_CB 2.79 V (tt), 2.70 V (slow_hot), 2.85 V
+       (fast_hot); tx 10.44 dBm at tt and 7.96 dBm at fast_hot, under the pout row; sparam and loop found no
+       operating point at fast_hot and 85 °C. 4 pF and 5 pF bypasses: 2.88 to 2.94 V, a tx step left
+       unsettled and a stress run stopped (doc/failures.rst). **Open**: the landed macro keeps the first Q2
+       bias, and with the damper its bases draw 1.08 mA and VB2 sags 95 mV under stress at tt.
+   * - L3
+     - Transmit runs cost five times their budget.
+     - fatal for CI
+     - Four-device level shifters; saves limited to what each measure reads; steps a period printed
+       beside cpu_s; the small-signal benches leak every node by 1 TΩ, which lets Newton converge at once
+       on the extracted core.
+     - See R8 for the CI figures. Alone at tt on the extracted core (``signoff sim``): tx 1203 → 1007 CPU s,
+       powerup 388 → 302 s, idle 41 → 36 s, sparam 283 → 51 s, with the figures unchanged (Pout within
+       0.001 dB, H2 and H3 within 0.01 dB). A tx deck that held each plateau only until it settled was
+       tried and backed out, because its in-deck check disagreed with the settled-envelope rule.
+       **Open** against the budget. The review at half the step (``make review-tx-half``) was not run in
+       this landing.
+   * - L4
+     - The trimmed spread leaves 3.2σ to the limit, and a wider seed set fails.
+     - serious
+     - The cascode gate of the reference copy from two stacked diodes; R_ref recentred; the threshold and
+       the trimmed mean and σ printed.
+     - R10 for the systematic part. ``signoff sim ... trim --corner slow_cold`` (16 samples, extracted core):
+       trimmed mean 5.531 mA, σ 0.183 mA (3.3 %), 2.2σ to the upper limit, 5.285 to 5.894 mA; untrimmed
+       4.984 to 5.745 mA. The same run before the cascode fix gave a mean of 5.478 mA and σ 3.2 %. **Open**:
+       more slivers, which the architecture weighs at σ 2.2 % for about 2.8 mW, are not drawn.
+   * - L6
+     - The stress row ran one corner twice.
+     - minor
+     - The locked row runs at tt, slow_hot and fast_hot.
+     - CI runs stress three times.
+   * - M1
+     - An RC snubber cannot damp the collector and hold the f0 loss.
+     - serious
+     - A damper whose tank is resonant at f0 (L1), so the branch is open at f0 and 20 Ω above 3f0.
+     - ``make network``: as L1, 0.055 dB of loss.
+   * - M2
+     - A stiff Q2 feed and more slivers together break pq.
+     - serious
+     - Counted in idle's pq.
+     - ``signoff sim ... idle --corner tt``: 17.37 mW as landed; 21.36 mW with the 190 Ω feed that was tried.
+   * - M3
+     - A faster bias loop breaks bias_loop_pm.
+     - serious
+     - The loop was not made faster.
+     - Loop bench, ``signoff sim`` at fast_hot: 58.1° at 2.68 MHz (85 °C), 61.7° (−40 °C); CI for every
+       corner.
+   * - M4
+     - The CPU budget could not close on the first plan.
+     - serious
+     - The revised budget of C3 and the table of runs × CPU seconds in R8.
+     - **Open**, see R8.

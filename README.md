@@ -17,6 +17,7 @@ The picture is drawn by `make layout-picture`.
        │             │      ▲ 6 bits     (0.72·VDD)       │       │
        │             │  level shifters       │  ▲ Miller  │       ├── 2f0 trap ── VSS
        │             │      ▲ code           ▼  │         │       ├── 3f0 trap ── VSS
+       │             │                       │  │         │       ├── 20 Ω + f0 tank ── VCC
  CLK, CAL_EN, RST_N ─┼─► SAR logic ◄─ comparator  op-amp ─► bias line ─ballast─► Q1 bank ◄─ RFIN
        │             │                    ▲                                        │
        └─ R_ref ─────┴────────────────────┤                                     Q2 bank ◄─ VB2
@@ -35,10 +36,10 @@ The picture is drawn by `make layout-picture`.
 | Q2 bias | `circuits/q2bias.spice` | V_BE multiplier with an rsil/rppd ratio and a cap_cmim bypass |
 | Trim DAC | `circuits/dac.spice` | 6-bit binary current-steering PMOS DAC with a fixed part of 0.68 of nominal |
 | Comparator | `circuits/comparator.spice` | Two resistor-loaded NMOS preamplifiers, a gain stage and an output stage on the 1.2 V rail |
-| Level shifters | `circuits/level_shifter.spice` | Mirror shifter from 1.2 V to VDD, six instances |
+| Level shifters | `circuits/level_shifter.spice` | Ratioed NMOS pull-down against a long PMOS load, then one inverter on VDD; six instances |
 | Bias mirrors | `circuits/bias.spice` | IREF diode, the reference sink for R_ref, the DAC reference and the block bias currents |
 | Input network | `circuits/input_network.spice` | 55 Ω termination, 0.6 pF series block and a DC bleed |
-| Output network | `circuits/output_network.spice` | Choke, collector traps, series L2 and Cb, output trap with 1.8 Ω of rsil, damper |
+| Output network | `circuits/output_network.spice` | Choke, collector traps, collector damper (20 Ω in series with an f0 tank), series L2 and Cb, output trap with 1.8 Ω of rsil, output damper |
 | Coil | `circuits/coil.spice` | Off-chip inductor, L in series with ω0·L/40 |
 | Top level | `circuits/mekra_trap.spice` | Connects the blocks and the co-simulated SAR |
 | Calibration logic | `logic/sar.sv` | SAR search: one start cycle, six decisions, one to latch |
