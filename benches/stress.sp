@@ -17,8 +17,8 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opo
 
 .param run_time = 9.451u
 
-* Run at the transmit benches' tolerance. With the collector damped, V_CB at tt comes within 7 mV of a
-* run at reltol=1e-4, which takes 89 steps a period against 69.
+* Run at the transmit benches' tolerance. With the collector damped and the 190 ohm Q2 feed that was tried,
+* V_CB at tt came within 7 mV of a run at reltol=1e-4, which took 89 steps a period against 69.
 .options trtol=1
 .include $ROOT/benches/startup.inc
 .include $ROOT/benches/code_search.inc
