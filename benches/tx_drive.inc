@@ -2,10 +2,11 @@
 
 * Drive plateaus from 9 us at -5, 0 and +2 dBm available from 50 ohm. Each plateau holds for
 * three loop time constants of the slowest corner (3 x 60 ns) and a window after the bias and the
-* supply currents have settled: the first, from no drive, 450 ns, the others 400 ns. The deck
-* sets hold_last, the extra time of the last plateau (zero in the bench).
+* supply currents have settled: the first, from no drive, 450 ns, the others 550 ns, since at
+* slow_cold the logic-rail current and VB2 still moved after 400 ns. The deck sets hold_last, the
+* extra time of the last plateau (zero in the bench).
 .param p_first = 450n
-.param p_next = 400n
+.param p_next = 550n
 .param a1 = {sqrt(0.4*10**(-0.5))}
 .param a2 = {sqrt(0.4)}
 .param a3 = {sqrt(0.4*10**(0.2))}

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The tx bench's last step judged at its own stop and again after the drive was held to 3 us.
 
-Reads transmit.dat of tx_continued.sp. The bench's own stop is 400 ns into the last plateau; the
+Reads transmit.dat of tx_continued.sp. The bench's own stop is 550 ns into the last plateau; the
 record goes on to its end. Prints both sets of figures, the settled verdict at the own stop, and
 the differences that the design review bounds (0.05 dB of Pout, 0.2 points of PAE).
 """
@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import transmit  # noqa: E402
 
-OWN_PLATEAU = 400e-9
+OWN_PLATEAU = 550e-9
 
 
 def figures(table, stop):
