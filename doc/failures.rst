@@ -229,3 +229,21 @@ first Q2 bias, and vcb_q2 stays open at 3.25 V at tt. The three attempts on the 
 fast_hot and no operating point there) and the same feed with 4 and 5 pF (2.88 to 2.94 V, a transmit step
 left unsettled and a stress run stopped). A feed that meets V_CB and the output power together, with an
 operating point that the benches find at every corner, is still to be found.
+
+Slow corners unsettled with the collector damper
+------------------------------------------------
+The first CI with the collector damper and the first Q2 bias printed no transmit figure at slow_cold: after
+400 ns of the 0 dBm plateau the logic-rail current still moved 0.21 % between the settled-envelope windows,
+and after 400 ns of +2 dBm VB2 still moved 0.54 mV. stress at tt likewise ended with the VDD current moving
+0.19 % after 450 ns of drive. The tx plateaus after the first are now 550 ns and the stress drive 750 ns.
+``signoff sim tx --corner slow_cold`` then settled every step, with 13.13 dBm at 0 dBm of drive, and stress
+at tt settled with V_CB at 3.24 V. tx at slow_cold now takes about 1400 CPU s, over the budget's 20 minutes.
+
+Harmonics limited by the step
+-----------------------------
+The review deck at half the step (``make review-tx-half``, tt, extracted core, before the plateaus were
+lengthened) took 96, 99 and 137 steps a period against the bench's 40, 42 and 62. Pout at 0 dBm of drive
+agreed within 0.03 dB (11.463 against 11.429 dBm) and PAE within 0.1 point, but H2 read −83.0 dBc against
+−60.3 dBc and H3 −70.2 dBc against −59.8 dBc. At trtol = 1 the harmonics at tt are set by the integration
+error, not by the circuit, so the bench reads them high. The rows stay judged on the bench, which errs on
+the safe side; the review's 2 dB agreement on H2 and H3 is not met.
