@@ -56,13 +56,11 @@ marked **open**.
      - serious
      - The op-amp sources up to 3 mA through a fast output device and a slow helper; the Q2 network is a
        V_BE multiplier fed with 0.6 mA or more.
-     - ``signoff sim ... stress --corner tt`` (2.2 V, 85 °C, +6 dBm): the op-amp sources 0.104 mA and Q1's
-       bases draw 0.090 mA; the bias line moves −0.7 mV. Q2's bases draw 1.02 mA, because Q2 saturates, and
-       VB2 sags 118 mV: **open**, against the architecture's 20 mV. tx at tt (−5 to +2 dBm): bias line
-       −0.2 mV, VB2 −34.6 mV; CI tx at slow_hot −21.3 mV and at fast_hot −2.4 mV. CI stress (2.2 V, 85 °C): at slow_cold the op-amp sources 0.171 mA, Q1's bases
-       draw 0.154 mA, the line moves −0.8 mV and VB2 −150 mV with 1.11 mA into Q2's bases; at fast_hot
-       0.054 mA, 0.046 mA, −0.7 mV and −83 mV with 0.79 mA. The op-amp's reserve of 3 mA is far above
-       three times Q1's base current; the Q2 network is the open part.
+     - CI stress (2.2 V, 85 °C, +6 dBm, with the collector damper): at tt the op-amp sources 0.078 mA and the
+       bias line moves −0.35 mV; at slow_hot 0.135 mA and −0.48 mV. The op-amp's reserve of 3 mA is far
+       above Q1's base current. Q2's bases draw 1.08 mA at tt and 1.11 mA at slow_hot, because Q2 saturates,
+       and VB2 sags 95 and 115 mV: **open**, against the architecture's 20 mV (L2). CI tx: VB2 moves −12.9 mV
+       at tt, −7.1 mV at slow_hot and −2.1 mV at fast_hot.
    * - R5
      - Two high-impedance poles (op-amp output and replica collector) within a factor of two: crossover
        above 100 MHz with under 10° of margin.
@@ -97,12 +95,12 @@ marked **open**.
      - fatal
      - One tx bench per corner with settled steps; no global step limit in powerup; every bench prints its
        CPU time.
-     - CI, CPU seconds at tt (eight runs on eight cores): powerup 708, tx 2707, stress 2528, sparam 86 and 93,
-       loop 88 and 92, trim 108, idle 78; tx at slow_cold 3766. The whole sign-off run used about 7.7 CPU hours
-       and ``bash .ci/run`` took 1 h 21 min on eight cores. **Open**: tx takes 25 to 63 minutes of one core
-       per corner against the architecture's 4, because accurate transmit figures need trtol=1 (40 steps a
-       period at tt, about 100 at slow_cold) and 1.25 µs of drive; CI would not finish on two cores within the
-       budget.
+     - CI at the landing's last circuit (eight runs on eight cores), runs × CPU seconds: tx 4 × 784 to
+       1415 (3992), stress 3 × 758 to 1053 (2718), powerup 4 × 268 to 424 (1232), trim 20 × about 39 (788),
+       sparam 8 × about 38 (306), loop 8 × about 37 (298), idle 1 × 32, and the planted fault's idle run.
+       The benches' cpu_s sum to 2.6 CPU hours and ``bash .ci/run`` took 25 minutes, within the revised 5
+       hours and 50 minutes. tx at slow_cold (1415 s, 43 to 90 steps a period) is over the 20 CPU minutes
+       that a run may take: **open**. The first landing's CI took 7.7 CPU hours and 81 minutes.
    * - R9
      - A residue near the threshold leaves an open-loop comparator mid-rail, and the bridge turns that into
        an unknown code bit.
@@ -134,18 +132,19 @@ marked **open**.
      - A fixed VB2 window cannot follow V_BE over the corners.
      - minor
      - Budget Q1's V_CE at the current peak, 0.35 V or more.
-     - tx at tt: Q1's least V_CE 0.244 V: **open**, under the 0.35 V budget; the rows it serves are met
-       there. CI: 0.313 V at slow_hot and 0.415 V at fast_hot. At slow_cold Q1's least V_CE is 0.080 V: Q1 saturates
-       at the current peak there, although every transmit row is met.
+     - CI tx: Q1's least V_CE 0.326 V at tt, 0.378 V at slow_hot and 0.429 V at fast_hot; ``signoff sim ... tx
+       --corner slow_cold`` with the 550 ns plateaus: 0.123 V. Under stress it falls to 0.13 V at tt:
+       **open**, Q1 saturates at the current peak at slow_cold and under stress, although every transmit
+       row is met.
    * - R13
      - With cap_cmim ±10 % the collector traps detune and about 35 dB of H2 rejection is lost.
      - minor
      - Budget H2 and H3 at the capacitor corners, with rejection from L2 and Cb.
-     - ``make network``: collector \|Z\| at 2f0 0.45 (typ), 3.16 (wcs), 3.17 Ω (bcs), at 3f0 0.25, 1.97 and
-       2.81 Ω; H2 transfer −74.1, −49.8 and −48.1 dB; H3 −61.6, −43.2 and −40.7 dB. tx at tt: H2 −59.9 dBc,
-       H3 −60.1 dBc at +8 dBm. CI: H2 −49.2 dBc and H3 −59.5 dBc at slow_hot, −48.3 and −55.0 dBc at
-       slow_cold, −58.5 and −59.0 dBc at fast_hot: the wcs capacitor corner costs about 10 dB of H2 and leaves
-       6.3 dB of margin, under the 8 dB that the fix budgets: **open** as a margin, met as a row.
+     - ``make network`` with the collector damper: H2 transfer −74.1 (typ), −49.3 (wcs) and −48.4 dB (bcs);
+       H3 −61.6, −42.8 and −41.0 dB. CI tx: H2 −46.7 dBc at slow_hot and −62.0 dBc at fast_hot, H3 −59.9 and
+       −60.5 dBc; ``signoff sim ... tx --corner slow_cold``: H2 −47.8 dBc, H3 −64.9 dBc. The wcs capacitor
+       corner leaves 4.7 dB of margin on H2, under the 8 dB that the fix budgets: **open** as a margin, met
+       as a row. H2 and H3 at tt are limited by the step (L3).
    * - S1
      - A comparator stuck high ends the search at code 63 with Iq near 7.1 mA; the function row still passes
        on output power, and no row judges the calibrated current away from slow_cold.
@@ -162,10 +161,9 @@ marked **open**.
      - serious
      - The core is drawn (layout/core.py) and every bench of signoff/mekra_trap.toml simulates its
        extracted netlist (capacitance only).
-     - ``signoff sim ... idle --corner tt`` on the extracted core: pq 17.40 mW, Iq 5.509 mA (schematic
-       without wire loads 17.395 mW). ``sparam --corner tt``: μ_min 1.093 (−40 °C), S21 9.53 dB extracted
-       against 11.32 dB on the schematic: **open**, the bases carry 11.4 fF each to ground. ``powerup``
-       extracted: Pout 11.48 dBm, Iq 5.509 mA, CAL_DONE high.
+     - CI on the extracted core: every row as in the README. ``signoff sim ... sparam --corner tt``: μ_min
+       1.093 (−40 °C), S21 9.53 dB extracted against 11.32 dB on the schematic: **open**, the bases carry
+       11.4 fF each to ground.
    * - L5
      - The core cell held the Miller capacitors, the bias-line bypass, the sense load, R_ref and ideal wire
        loads, which the layout does not.
@@ -192,7 +190,7 @@ marked **open**.
        VCC, with Cb resized to 2.34 pF to keep Z_col(f0).
      - ``make network``: largest \|Z_col\| from 3.5f0 to 8f0 37.8 Ω (typ), 35.1 Ω (wcs), 41.2 Ω (bcs),
        against about 2 kΩ before; the damper costs 0.055 dB. ``signoff sim ... stress --corner tt``: 6f0 at
-       the collector 0.09 V against 0.83 V, V_CB 3.25 V against 4.02 V; 4f0 to 7f0 still sum to 28 % of f0,
+       the collector 0.09 V against 0.83 V, V_CB 3.25 V against 4.02 V (CI: 3.24 V at tt, 3.14 V at slow_hot); 4f0 to 7f0 still sum to 28 % of f0,
        mostly at 4f0 and 5f0: **open**, the row vcb_q2 is missed (L2). tx at tt: 11.43 dBm, peak PAE 45.2 %,
        H2 −60.3 dBc, H3 −59.8 dBc.
    * - L2
@@ -215,8 +213,11 @@ marked **open**.
        powerup 388 → 302 s, idle 41 → 36 s, sparam 283 → 51 s, with the figures unchanged (Pout within
        0.001 dB, H2 and H3 within 0.01 dB). A tx deck that held each plateau only until it settled was
        tried and backed out, because its in-deck check disagreed with the settled-envelope rule.
-       **Open** against the budget. The review at half the step (``make review-tx-half``) was not run in
-       this landing.
+       ``make review-tx-half`` (tt, extracted core, 400 ns plateaus): 96 to 137 steps a period against 40 to
+       62; Pout 11.463 against 11.429 dBm and PAE 45.2 % in both, so the power figures hold within 0.1 dB,
+       but H2 −83.0 against −60.3 dBc and H3 −70.2 against −59.8 dBc: **open**, the bench's harmonics at tt
+       are set by the integration error and read high. The same review of stress and R7's continued run
+       were not run in this landing.
    * - L4
      - The trimmed spread leaves 3.2σ to the limit, and a wider seed set fails.
      - serious
@@ -224,7 +225,9 @@ marked **open**.
        the trimmed mean and σ printed.
      - R10 for the systematic part. ``signoff sim ... trim --corner slow_cold`` (16 samples, extracted core):
        trimmed mean 5.531 mA, σ 0.183 mA (3.3 %), 2.2σ to the upper limit, 5.285 to 5.894 mA; untrimmed
-       4.984 to 5.745 mA. The same run before the cascode fix gave a mean of 5.478 mA and σ 3.2 %. **Open**:
+       4.984 to 5.745 mA. The same run before the cascode fix gave a mean of 5.478 mA and σ 3.2 %. CI, the
+       same 16 samples with the own stretch rows: trimmed 5.250 to 5.863 mA, mean 5.522 mA, σ 0.188 mA
+       (3.4 %), 2.2σ to the upper limit. **Open**:
        more slivers, which the architecture weighs at σ 2.2 % for about 2.8 mW, are not drawn.
    * - L6
      - The stress row ran one corner twice.
