@@ -247,3 +247,11 @@ agreed within 0.03 dB (11.463 against 11.429 dBm) and PAE within 0.1 point, but 
 −60.3 dBc and H3 −70.2 dBc against −59.8 dBc. At trtol = 1 the harmonics at tt are set by the integration
 error, not by the circuit, so the bench reads them high. The rows stay judged on the bench, which errs on
 the safe side; the review's 2 dB agreement on H2 and H3 is not met.
+
+Plateaus held until settled disagreed with the rule
+---------------------------------------------------
+A tx deck that held each drive plateau only until an in-deck check found it settled was tried to shorten the
+transmit runs. The check never matched the settled-envelope rule of the measurement script: ``meas avg`` on
+the supply currents wandered by about 0.1 % between windows, times reached ``meas`` with six digits only,
+and at tt the check called the 0 dBm plateau settled after 254 ns, where the rule still found the collector
+current 0.54 % out. The deck went back to fixed plateaus. Any such check must reproduce the rule exactly.
