@@ -7,7 +7,7 @@ CONFIG := signoff/mekra_trap.toml
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half
+.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half
 
 all: logic layout
 
@@ -53,7 +53,7 @@ test: all deps
 
 # Design-review decks, one corner each (doc/design_review.rst)
 REVIEW := $(BUILD)/review
-review: review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half
+review: review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half
 
 # extract the core for the review decks that run the transmit chain
 $(REVIEW)/extracted/core.spice: $(BUILD)/layout/core.gds
@@ -84,6 +84,12 @@ review-tx-half: all $(REVIEW)/extracted/core.spice
 	python3 benches/review/run.py benches/review/tx_half.sp $(REVIEW)/tx_half --corner tt \
 		--extracted $(REVIEW)/extracted/core.spice
 	SIGNOFF_DIR=$(REVIEW)/tx_half python3 benches/transmit.py tx
+
+# the stress deck at half the step, at the stress row's 2.2 V and 85 C
+review-stress-half: all $(REVIEW)/extracted/core.spice
+	python3 benches/review/run.py benches/review/stress_half.sp $(REVIEW)/stress_half --corner tt --vdd 2.2 --temp 85 \
+		--extracted $(REVIEW)/extracted/core.spice
+	SIGNOFF_DIR=$(REVIEW)/stress_half python3 benches/transmit.py stress
 
 clean:
 	rm -rf $(BUILD)

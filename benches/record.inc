@@ -16,6 +16,8 @@ let rfout = v(RFOUT)
 let src = v(src)
 let amp = v(amp)
 set wr_singlescale
+* 13 digits, since the fine windows' pilot and the gate edges leave steps under 0.1 ps at 10 us
+set numdgt=12
 set wr_vecnames
 wrdata transmit.dat amp src rfin rfout bline vb2 q1c col icc idd iddl iiref vcc vdd vddl viref $record_extra
 shell sh $ROOT/benches/cpu_time.sh

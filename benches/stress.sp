@@ -3,32 +3,7 @@ stress: +6 dBm drive, collector-base peak of Q2
 .include $ROOT/circuits/mekra_trap.spice
 .include $ROOT/benches/supplies.inc
 
-* +6 dBm available from 9 us, held for 750 ns
-* With the collector damper and the stiff Q2 bias, the VDD current at tt still moved 0.19 % between the
-* settled-envelope windows after 450 ns of drive, and held still after 750 ns.
-vamp amp 0 pwl(0 0 9u 0 {9u+1n} {sqrt(0.4*10**0.6)} 10u {sqrt(0.4*10**0.6)})
-bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
-rsource src RFIN 50
-rload RFOUT 0 50
-
-* The split top level brings the op-amp output out, so a 0 V source reads the current that it
-* sources into the bias line.
-vsense opout bline 0
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline mekra_trap_split
-
-.param run_time = 9.751u
-
-* Run at the transmit benches' tolerance. With the collector damped and the 190 ohm Q2 feed that was tried,
-* V_CB at tt came within 7 mV of a run at reltol=1e-4, which took 89 steps a period against 69.
-.options trtol=1
-.include $ROOT/benches/startup.inc
-.include $ROOT/benches/code_search.inc
-
-* run the overdrive
-.control
-resume
-.endc
-
-.include $ROOT/benches/stress_probes.inc
-.include $ROOT/benches/record.inc
+* the pilot of the fine windows at 13 f0
+.param pilot_k = 13
+.include $ROOT/benches/stress_drive.inc
 .end

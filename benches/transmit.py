@@ -198,6 +198,7 @@ def drive_steps(table, loop_tau=LOOP_TAU_S, f0=F0):
         late["pae_pct"] = 100 * (late["pout_w"] - late["pin_w"]) / late["pdc_w"]
         late["stop"] = stop
         late["steps_per_period"] = steps_per_period(table["time"], start, stop, f0)
+        late["window_steps_per_period"] = steps_per_period(table["time"], *window(stop, f0=f0), f0)
         late["unsettled"] = unsettled(early, late)
         results.append(late)
 
@@ -245,7 +246,8 @@ def report_steps(steps):
         state = "settled" if not step["unsettled"] else "UNSETTLED (" + "; ".join(step["unsettled"]) + ")"
         print(f"step {step['pavs_dbm']:+6.2f} dBm in: Pout {step['pout_dbm']:+6.2f} dBm, "
               f"PAE {step['pae_pct']:5.1f} %, H2 {step['h2_dbc']:6.1f} dBc, H3 {step['h3_dbc']:6.1f} dBc, "
-              f"Pdc {1e3 * step['pdc_w']:6.2f} mW, {step['steps_per_period']:.0f} steps a period, {state}")
+              f"Pdc {1e3 * step['pdc_w']:6.2f} mW, {step['steps_per_period']:.0f} steps a period "
+              f"({step['window_steps_per_period']:.0f} in the window), {state}")
 
 
 def require_settled(steps):
@@ -266,6 +268,7 @@ def measure_tx(table, loop_tau):
     }
     for step in steps:
         figures[steps_name(step["pavs_dbm"])] = step["steps_per_period"]
+        figures[steps_name(step["pavs_dbm"]) + "_window"] = step["window_steps_per_period"]
     if "q1c" in table:
         figures["q1_vce_min_v"] = min(window_extreme(table, "q1c", step["stop"], largest=False) for step in steps)
     if quiescent:
@@ -286,7 +289,8 @@ def measure_stress(table, loop_tau):
     start, stop = window(step["stop"])
     chosen = (time >= start) & (time <= stop)
     figures = {"vcb_q2_v": float(np.max(table["col"][chosen] - table["vb2"][chosen]))}
-    figures["steps_per_period"] = (np.count_nonzero(chosen) - 1) / WINDOW_PERIODS
+    figures["steps_per_period"] = step["steps_per_period"]
+    figures["steps_per_period_window"] = step["window_steps_per_period"]
 
     # collector spectrum at f0 and where the traps and choke used to ring
     figures["col_f0_v"] = abs(tone(time, table["col"], start, stop, 1))

@@ -20,9 +20,18 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
 
-* The default truncation-error tolerance leaves about 20 steps a period, which misreads Pout by
-* 0.35 dB and H2 by nearly 20 dB, and lets the averaged supply current wander by 0.1 %.
-.options trtol=1
+* Fine steps where transmit.py reads, the default tolerance between: see fine_windows.inc. At the
+* default tolerance throughout (about 20 steps a period) Pout reads 0.35 dB and H2 nearly 20 dB off, and
+* at trtol=1 throughout (43 to 90 steps a period) H2 and H3 at tt still read 10 to 23 dB above a run at
+* half that step.
+.include $ROOT/benches/fine_windows.inc
+* The windows of the three plateaus, the last at the bench's own stop t3o; a deck that holds the last
+* plateau on (hold_last) gets a second pair of windows at its end.
+.param t3o = {t2 + p_next}
+bfwgate fwgate 0 v = fwbox(t1 - settle_gap - fw_span, t1 - settle_gap) + fwbox(t1 - fw_span, t1)
++ + fwbox(t2 - settle_gap - fw_span, t2 - settle_gap) + fwbox(t2 - fw_span, t2)
++ + fwbox(t3o - settle_gap - fw_span, t3o - settle_gap) + fwbox(t3o - fw_span, t3o)
++ + fwbox(t3 - settle_gap - fw_span, t3 - settle_gap) + fwbox(t3 - fw_span, t3)
 
 .param run_time = {t3}
 .include $ROOT/benches/startup.inc

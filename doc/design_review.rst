@@ -82,14 +82,17 @@ marked **open**.
      - serious
      - A figure is taken only when Pout, the bias line, VB2 and every supply's average current hold between
        two windows three loop time constants apart (180 ns here).
-     - ``make review-tx-continued``, the tx deck at tt with its last plateau held to 3 µs of drive: **open**.
-       The first run was killed for memory at 2.47 µs of drive (doc/failures.rst); the second, which saves
-       only what it reads, had reached 1.3 µs of drive when this table was written, so the comparison with
-       its own stop is not made yet. Short of it: a scratch copy of the tx deck (not committed) held one
-       −4 dBm step for 600 ns at tt with trtol=1, and Pout stayed within 0.002 dB and the supply current
-       within 0.01 % from 225 to 600 ns. The rule itself worked in the first tx runs at tt: with the windows
-       285 ns apart, the 0 dBm step read unsettled (supply current +0.10 %) because the early window lay in
-       the recovery, and the bench printed no figure.
+     - ``make review-tx-continued``, the tx deck at tt with its last plateau held to 3 µs of drive (extracted
+       core, run with the fine windows' first, PWL-edged gate, 1223 CPU s): at the bench's own stop, 550 ns
+       into the +2 dBm plateau, the rule found the step settled with Pout 14.012 dBm and PAE 45.13 %; held
+       to 3 µs of drive, Pout moved −0.0001 dB, PAE −0.009 points, the bias line +0.002 mV, VB2 +0.003 mV and
+       the VCC current +0.02 %, all well within the rule's tolerances. The first version of the script put
+       the own stop 1 ns late, so that the coarse step entered both of its windows, which then read the VCC
+       current 0.34 % apart and called the step unsettled; the own stop now counts from the start of the drive's 1 ns ramp. The
+       first run of this deck was killed for memory at 2.47 µs of drive (doc/failures.rst). The rule itself
+       worked in the first tx runs at tt: with the windows 285 ns apart, the 0 dBm step read unsettled
+       (supply current +0.10 %) because the early window lay in the recovery, and the bench printed no
+       figure.
    * - R8
      - About 0.5 µs of RF a run and 70 to 110 transmit runs a sign-off run cannot close on two cores.
      - fatal

@@ -66,6 +66,24 @@ def test_steps_a_period_are_counted_for_each_plateau():
     figures = transmit.measure_tx(table, 50e-9)
     for name in ("steps_per_period_m5", "steps_per_period_p0", "steps_per_period_p2"):
         assert figures[name] == pytest.approx(64, rel=0.01)
+        assert figures[name + "_window"] == pytest.approx(64, rel=0.02)
+
+
+def test_window_steps_count_only_the_window():
+    table = drive_record([0.0], points_per_period=32)
+    steps, _ = transmit.drive_steps(table, 50e-9)
+    stop = steps[0]["stop"]
+    start = stop - transmit.WINDOW_PERIODS / transmit.F0
+    # four times the samples inside the measurement window only
+    time = table["time"]
+    inside = (time > start) & (time < stop)
+    extra = np.sort(np.concatenate([time[inside][:-1] + k * np.diff(time[inside]) / 4 for k in (1, 2, 3)]))
+    merged = np.sort(np.concatenate([time, extra]))
+    dense = {name: np.interp(merged, time, values) for name, values in table.items() if name != "time"}
+    dense["time"] = merged
+    steps, _ = transmit.drive_steps(dense, 50e-9)
+    assert steps[0]["window_steps_per_period"] == pytest.approx(128, rel=0.05)
+    assert steps[0]["steps_per_period"] < 40
 
 
 def test_pout_catches_factor_of_two():

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The tx bench's last step judged at its own stop and again after the drive was held to 3 us.
 
-Reads transmit.dat of tx_continued.sp. The bench's own stop is 550 ns into the last plateau; the
-record goes on to its end. Prints both sets of figures, the settled verdict at the own stop, and
+Reads transmit.dat of tx_continued.sp. The bench's own stop is 550 ns after the last drive change
+began; the record goes on to its end. Prints both sets of figures, the settled verdict at the own stop, and
 the differences that the design review bounds (0.05 dB of Pout, 0.2 points of PAE).
 """
 
@@ -13,6 +13,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import transmit  # noqa: E402
 
 OWN_PLATEAU = 550e-9
+# The drive ramps between plateaus in 1 ns, and the bench's plateau ends 550 ns after the ramp starts,
+# where its fine windows lie (fine_windows.inc).
+RAMP = 1e-9
 
 
 def figures(table, stop):
@@ -32,7 +35,7 @@ def main():
         if not driven:
             raise transmit.MeasureError("no drive plateau")
         start, end, _ = driven[-1]
-        own = start + OWN_PLATEAU
+        own = start - RAMP + OWN_PLATEAU
         if end - own < 1e-6:
             raise transmit.MeasureError("the last plateau was not held on")
         at_own = figures(table, own)
@@ -42,7 +45,8 @@ def main():
         print(f"own stop at {1e6 * own:.3f} us: Pout {at_own['pout_dbm']:.3f} dBm, PAE {at_own['pae_pct']:.2f} %, "
               + ("settled" if not reasons else "UNSETTLED (" + "; ".join(reasons) + ")"))
         print(f"held to {1e6 * end:.3f} us: Pout {at_end['pout_dbm']:.3f} dBm, PAE {at_end['pae_pct']:.2f} %")
-        print(f"drive_us = {1e6 * (end - driven[0][0]):.4g}")
+        drive_on = float(table["time"][transmit.np.argmax(table["amp"] > 0)])
+        print(f"drive_us = {1e6 * (end - drive_on):.4g}")
         print(f"pout_change_db = {at_end['pout_dbm'] - at_own['pout_dbm']:.4g}")
         print(f"pae_change_points = {at_end['pae_pct'] - at_own['pae_pct']:.4g}")
         for name in ("bline", "vb2"):
