@@ -278,7 +278,10 @@ ngspice drops to first order and cuts the step, and at tt, +6 dBm, stress stoppe
 a Q2 finger exactly where the first window opened (9.563 µs), at trtol = 1 and at 0.125 alike. The same
 deck with the pilot off, or with a gate of tanh edges, which sets no breakpoint, ran on past 9.6 µs (both
 were stopped there, once they had passed the point). The gate is now a sum of tanh boxes. Stress at the default tolerance had stopped earlier still, at the drive's onset,
-with the Q2 bias transistor's self-heating at NaN, so stress keeps trtol = 1 between its windows.
+with the Q2 bias transistor's self-heating at NaN. Two more tries at a coarser step between the windows
+failed the same way at tt, slow_hot and fast_hot (``signoff sim ... stress``, 2.2 V, 85 °C): the default
+tolerance with the drive brought on by a tanh edge in place of the PWL corner (stopped 2.9 to 8.7 ns after
+9 µs), and trtol = 3 (stopped 2.6 to 80 ns into the drive). So stress keeps trtol = 1 between its windows.
 
 Time stamps that no longer increased
 ------------------------------------
