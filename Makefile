@@ -7,7 +7,7 @@ CONFIG := signoff/mekra_trap.toml
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half
+.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half review-stress-quarter
 
 all: logic layout
 
@@ -90,6 +90,12 @@ review-stress-half: all $(REVIEW)/extracted/core.spice
 	python3 benches/review/run.py benches/review/stress_half.sp $(REVIEW)/stress_half --corner tt --vdd 2.2 --temp 85 \
 		--extracted $(REVIEW)/extracted/core.spice
 	SIGNOFF_DIR=$(REVIEW)/stress_half python3 benches/transmit.py stress
+
+# the stress deck at a quarter of the step, about four times the bench's time (not in review)
+review-stress-quarter: all $(REVIEW)/extracted/core.spice
+	python3 benches/review/run.py benches/review/stress_quarter.sp $(REVIEW)/stress_quarter --corner tt --vdd 2.2 --temp 85 \
+		--extracted $(REVIEW)/extracted/core.spice
+	SIGNOFF_DIR=$(REVIEW)/stress_quarter python3 benches/transmit.py stress
 
 clean:
 	rm -rf $(BUILD)

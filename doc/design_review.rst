@@ -29,7 +29,7 @@ marked **open**.
      - ``make network``: least 1/\|S22\| 1.109 at 5.01 GHz (cap typ), 1.109 at 4.79 GHz (wcs), 1.109 at
        5.29 GHz (bcs), so the ceiling on μ is above 1.05. ``signoff sim ... sparam --corner tt``: μ_min 1.093 at
        5.01 GHz (−40 °C) and 1.123 (85 °C). CI: row mu at every corner and both temperatures, 1.089 (fast_hot, −40 °C) to 1.129, the least always
-       at the output trap (4.79 to 5.25 GHz). H2 at fast_hot: CI row h2, −58.5 dBc at +8 dBm output.
+       at the output trap (4.79 to 5.25 GHz). H2 at fast_hot: CI row h2, −56.9 dBc at +8 dBm output.
    * - R2
      - With only the collector traps absorbed, RFOUT sits at 38.5 − j20.8 Ω and the collector 23 % low; a
        damper tank of 1 to 2 nH detunes with cap_cmim.
@@ -98,12 +98,15 @@ marked **open**.
      - fatal
      - One tx bench per corner with settled steps; no global step limit in powerup; every bench prints its
        CPU time.
-     - CI at the landing's last circuit (eight runs on eight cores), runs × CPU seconds: tx 4 × 784 to
-       1415 (3992), stress 3 × 758 to 1053 (2718), powerup 4 × 268 to 424 (1232), trim 20 × about 39 (788),
-       sparam 8 × about 38 (306), loop 8 × about 37 (298), idle 1 × 32, and the planted fault's idle run.
-       The benches' cpu_s sum to 2.6 CPU hours and ``bash .ci/run`` took 25 minutes, within the revised 5
-       hours and 50 minutes. tx at slow_cold (1415 s, 43 to 90 steps a period) is over the 20 CPU minutes
-       that a run may take: **open**. The first landing's CI took 7.7 CPU hours and 81 minutes.
+     - CI at the commit that added the fine measurement windows (eight runs on eight cores), runs × CPU
+       seconds: tx 4 × 608 to 1016 (3053), stress 3 × 899 to 1192 (3135), powerup 4 × 322 to 535 (1546),
+       trim 20 × 38 to 50 (838), sparam 8 × 37 to 48 (341), loop 8 × 36 to 40 (299), idle 1 × 31, and the
+       planted fault's idle run. The benches' cpu_s sum to 2.57 CPU hours and ``bash .ci/run`` took 29
+       minutes, within the revised 5 hours and 50 minutes, and no run took over 20 CPU minutes: the longest
+       were stress at fast_hot (1192 s, 106 steps a period, 8 s inside the limit) and tx at slow_cold
+       (1016 s, 26 to 43 steps a period between its windows and 130 in them). Steps a period at tt: tx 24 to
+       31 (130 in the windows), stress 95 (314), powerup 42. The landing before took 1415 s for tx at
+       slow_cold; the first landing's CI took 7.7 CPU hours and 81 minutes. Accuracy at half the step: L3.
    * - R9
      - A residue near the threshold leaves an open-loop comparator mid-rail, and the bridge turns that into
        an unknown code bit.
@@ -135,8 +138,8 @@ marked **open**.
      - A fixed VB2 window cannot follow V_BE over the corners.
      - minor
      - Budget Q1's V_CE at the current peak, 0.35 V or more.
-     - CI tx: Q1's least V_CE 0.326 V at tt, 0.378 V at slow_hot and 0.429 V at fast_hot; ``signoff sim ... tx
-       --corner slow_cold`` with the 550 ns plateaus: 0.123 V. Under stress it falls to 0.13 V at tt:
+     - CI tx: Q1's least V_CE 0.327 V at tt, 0.378 V at slow_hot, 0.430 V at fast_hot and 0.116 V at
+       slow_cold. Under stress 0.134 V at tt, 0.156 V at slow_hot and 0.139 V at fast_hot:
        **open**, Q1 saturates at the current peak at slow_cold and under stress, although every transmit
        row is met.
    * - R13
@@ -144,10 +147,10 @@ marked **open**.
      - minor
      - Budget H2 and H3 at the capacitor corners, with rejection from L2 and Cb.
      - ``make network`` with the collector damper: H2 transfer −74.1 (typ), −49.3 (wcs) and −48.4 dB (bcs);
-       H3 −61.6, −42.8 and −41.0 dB. CI tx: H2 −46.7 dBc at slow_hot and −62.0 dBc at fast_hot, H3 −59.9 and
-       −60.5 dBc; ``signoff sim ... tx --corner slow_cold``: H2 −47.8 dBc, H3 −64.9 dBc. The wcs capacitor
-       corner leaves 4.7 dB of margin on H2, under the 8 dB that the fix budgets: **open** as a margin, met
-       as a row. H2 and H3 at tt are limited by the step (L3).
+       H3 −61.6, −42.8 and −41.0 dB. CI tx with the fine measurement windows (L3): H2 −55.1 dBc at slow_hot,
+       −56.3 dBc at slow_cold and −56.9 dBc at fast_hot, H3 −62.2, −65.4 and −62.6 dBc, so the wcs corner
+       leaves 13.1 dB of margin on H2 to the row and 5.1 dB to the −50 dBc budget: met. Before the fine
+       windows the bench read H2 −46.7 dBc at slow_hot, which was a figure of its step.
    * - S1
      - A comparator stuck high ends the search at code 63 with Iq near 7.1 mA; the function row still passes
        on output power, and no row judges the calibrated current away from slow_cold.
@@ -183,8 +186,9 @@ marked **open**.
      - Hand calculation: 0.40 Ω end to end, 3.5 mV to the end fingers with the bus fed at its centre,
        1.75 mA/µm at 70 mA. stress now prints the peak collector current as the sum of the 32 Q2 collector
        currents: 92 to 105 mA at the three stress corners with the 190 Ω Q2 feed that was tried (L2), which
-       is 2.6 mA/µm in the 20 µm bus and 5 mV to the end fingers. The current-density rule of TopMetal2 was
-       not checked.
+       is 2.6 mA/µm in the 20 µm bus and 5 mV to the end fingers. CI with the landed Q2 bias: 95.6 to
+       113.8 mA (fast_hot), so 2.8 mA/µm and about 5.7 mV by the same hand figures. The current-density rule
+       of TopMetal2 was not checked.
    * - L1
      - The collector rings at 6f0 (0.83 V at +6 dBm) from the trap coils and choke with the bank's
        capacitance, and sets Q2's V_CB.
@@ -193,9 +197,10 @@ marked **open**.
        VCC, with Cb resized to 2.34 pF to keep Z_col(f0).
      - ``make network``: largest \|Z_col\| from 3.5f0 to 8f0 37.8 Ω (typ), 35.1 Ω (wcs), 41.2 Ω (bcs),
        against about 2 kΩ before; the damper costs 0.055 dB. ``signoff sim ... stress --corner tt``: 6f0 at
-       the collector 0.09 V against 0.83 V, V_CB 3.25 V against 4.02 V (CI: 3.24 V at tt, 3.14 V at slow_hot); 4f0 to 7f0 still sum to 28 % of f0,
-       mostly at 4f0 and 5f0: **open**, the row vcb_q2 is missed (L2). tx at tt: 11.43 dBm, peak PAE 45.2 %,
-       H2 −60.3 dBc, H3 −59.8 dBc.
+       the collector 0.09 V against 0.83 V, V_CB 3.25 V against 4.02 V. CI with the fine measurement windows: V_CB 3.18 V at tt, 3.07 V at slow_hot
+       and 3.24 V at fast_hot, with 0.077, 0.064 and 0.077 V at 6f0 against 2.11, 2.09 and 2.13 V at f0; 4f0
+       to 7f0 still sum to 20 to 25 % of f0, mostly at 4f0 and 5f0: **open**, the row vcb_q2 is missed
+       (L2). tx at tt: 11.46 dBm, peak PAE 45.1 %, H2 −82.4 dBc, H3 −75.5 dBc.
    * - L2
      - Q2 saturates at nominal drive, and VB2 cannot source its base current.
      - serious
@@ -205,22 +210,37 @@ marked **open**.
        (fast_hot); tx 10.44 dBm at tt and 7.96 dBm at fast_hot, under the pout row; sparam and loop found no
        operating point at fast_hot and 85 °C. 4 pF and 5 pF bypasses: 2.88 to 2.94 V, a tx step left
        unsettled and a stress run stopped (doc/failures.rst). **Open**: the landed macro keeps the first Q2
-       bias, and with the damper its bases draw 1.08 mA and VB2 sags 95 mV under stress at tt.
+       bias, and in CI its bases draw 1.04 to 1.23 mA and VB2 sags 77 to 130 mV under stress.
    * - L3
      - Transmit runs cost five times their budget.
      - fatal for CI
      - Four-device level shifters; saves limited to what each measure reads; steps a period printed
        beside cpu_s; the small-signal benches leak every node by 1 TΩ, which lets Newton converge at once
-       on the extracted core.
+       on the extracted core. Then fine steps only in the windows that the measures read
+       (benches/fine_windows.inc): a pilot sine at 13 f0 on an isolated capacitor under a tanh gate, with
+       ngspice's default tolerance between the tx windows and trtol = 1 between the stress windows.
      - See R8 for the CI figures. Alone at tt on the extracted core (``signoff sim``): tx 1203 → 1007 CPU s,
        powerup 388 → 302 s, idle 41 → 36 s, sparam 283 → 51 s, with the figures unchanged (Pout within
        0.001 dB, H2 and H3 within 0.01 dB). A tx deck that held each plateau only until it settled was
-       tried and backed out, because its in-deck check disagreed with the settled-envelope rule.
-       ``make review-tx-half`` (tt, extracted core, 400 ns plateaus): 96 to 137 steps a period against 40 to
-       62; Pout 11.463 against 11.429 dBm and PAE 45.2 % in both, so the power figures hold within 0.1 dB,
-       but H2 −83.0 against −60.3 dBc and H3 −70.2 against −59.8 dBc: **open**, the bench's harmonics at tt
-       are set by the integration error and read high. The same review of stress and R7's continued run
-       were not run in this landing.
+       tried and backed out, because its in-deck check disagreed with the settled-envelope rule. The first
+       review at half the step (trtol = 1 throughout, 400 ns plateaus) gave H2 −83.0 against −60.3 dBc at tt:
+       the harmonics were figures of the step, which led to the fine windows (doc/failures.rst). Review runs
+       with the fine windows, extracted core, at half the step (tolerance cut eightfold, pilot at 26 f0):
+       ``make review-tx-half`` at tt: Pout 11.489 against the bench's 11.463 dBm (CI), PAE 45.1 % in both,
+       H2 −81.2 against −82.4 dBc, H3 −81.5 against −75.5 dBc; the same deck at slow_hot, the worst corner
+       of both rows (run with the gate's first, PWL-edged form): Pout 9.105 against 9.073 dBm, H2 −56.3
+       against −55.0 dBc, H3 −63.3 against −61.6 dBc. So Pout holds within 0.03 dB and H2 and H3 within
+       1.7 dB where they are worst, but H3 at tt, 75 dBc down, reads 6 dB high in the bench: **open** (a
+       window at 26 f0 read −83.9 dBc there, so 130 steps a period still limit it). ``make
+       review-stress-half`` (tt, 2.2 V, 85 °C, 2064 CPU s, 217 steps a period between the windows against
+       95): Pout 15.97 against 16.11 dBm, V_CB 3.097 against 3.182 V, VB2 shift −144 against −111 mV, Q2
+       base current 1.47 against 1.23 mA, 4f0 to 7f0 of the collector 17.8 against 24.7 % of f0, H2 −81.2
+       against −83.3 dBc and H3 −86.5 against −78.1 dBc; its step ended unsettled on a 0.16 µA move of the
+       logic-rail current, against a 1 nA tolerance. **Open**: at trtol = 1 between its windows, stress
+       holds neither Pout within 0.1 dB nor H3 within 2 dB of its half-step run, and reads V_CB high and
+       VB2's sag low; a half-step stress took 2064 CPU s here, over the 20 minutes of a run,
+       and a coarser step stopped at the drive's onset (doc/failures.rst). ``make review-tx-continued``:
+       R7.
    * - L4
      - The trimmed spread leaves 3.2σ to the limit, and a wider seed set fails.
      - serious
@@ -257,4 +277,4 @@ marked **open**.
      - The CPU budget could not close on the first plan.
      - serious
      - The revised budget of C3 and the table of runs × CPU seconds in R8.
-     - **Open**, see R8.
+     - Cost met in CI (R8); accuracy at half the step still **open** (L3).

@@ -288,3 +288,14 @@ Time stamps that no longer increased
 With the pilot at 26 f0 the steps after a gate edge fell under 0.1 ps, below the last of the nine digits
 that wrdata writes at 10 µs, so two rows of the record carried the same time and transmit.py refused the
 record. The record now writes 13 digits.
+
+Stress not held at half the step
+--------------------------------
+``make review-stress-half`` (tt, 2.2 V, 85 °C, extracted core) ran the stress deck with the tolerance cut
+eightfold between the windows (217 steps a period against 95) and the pilot at 26 f0. It read Pout
+15.97 dBm against the bench's 16.11 dBm, V_CB 3.097 V against 3.182 V and VB2's shift −144 mV against
+−111 mV, with Q2's bases drawing 1.47 mA against 1.23 mA: with Q2 saturated every cycle, the state that the
+drive settles to still depends on the step between the windows. The bench therefore reads V_CB high and
+VB2's sag low at trtol = 1. A finer step between the windows would cost about twice the bench's 900 to
+1200 CPU s, over the 20 minutes that a run may take, and the coarser steps tried stopped at the drive's
+onset (above), so this stays open with the row vcb_q2, whose cause, Q2's saturation, it shares.

@@ -25,19 +25,25 @@ def figures(table, stop):
     return late
 
 
+def own_stop(table):
+    """The bench's own stop in the last plateau, and the plateau's end; the plateau must go on 1 us more."""
+    steps = transmit.plateaus(table["time"], table["amp"], OWN_PLATEAU)
+    driven = [step for step in steps if step[2] > 0]
+    if not driven:
+        raise transmit.MeasureError("no drive plateau")
+    start, end, _ = driven[-1]
+    own = start - RAMP + OWN_PLATEAU
+    if end - own < 1e-6:
+        raise transmit.MeasureError("the last plateau was not held on")
+    return own, end
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         table = transmit.read_table(os.path.join(folder, "transmit.dat"))
         transmit.need(table, "time", "amp", "src", "rfin", "rfout")
-        steps = transmit.plateaus(table["time"], table["amp"], OWN_PLATEAU)
-        driven = [step for step in steps if step[2] > 0]
-        if not driven:
-            raise transmit.MeasureError("no drive plateau")
-        start, end, _ = driven[-1]
-        own = start - RAMP + OWN_PLATEAU
-        if end - own < 1e-6:
-            raise transmit.MeasureError("the last plateau was not held on")
+        own, end = own_stop(table)
         at_own = figures(table, own)
         early = figures(table, own - 3 * transmit.LOOP_TAU_S)
         at_end = figures(table, end)

@@ -63,7 +63,7 @@ The picture is drawn by `make layout-picture`.
 ## Results
 
 The figures are from CI's sign-off run on the extracted core (capacitance only), `signoff run
-signoff/mekra_trap.toml` in `bash .ci/run` at the commit that lengthened the transmit plateaus, unless
+signoff/mekra_trap.toml` in `bash .ci/run` at the commit that added the fine measurement windows, unless
 the row says otherwise. "tt" is 2.0 V and 27 °C; the worst corner is the worst of tt, slow_cold (ss, 1.8 V,
 −40 °C), slow_hot (ss, 1.8 V, 85 °C) and fast_hot (ff, 2.2 V, 85 °C), with the row's own temperatures and
 supplies where it names them. `signoff run signoff/mekra_trap_core.toml` passes DRC and LVS of the drawn
@@ -74,11 +74,11 @@ core, with the core's own row sense_ratio at 0.2489 to 0.2493 (limits 0.2475 to 
 | function_typical: Pout after power-up calibration | ≥ 8 dBm | 11.43 dBm | (tt only) | met |
 | function: the same at every corner | ≥ 8 dBm | 11.43 dBm | 8.66 dBm, fast_hot | met |
 | iq_powerup (own row): Iq after power-up calibration | 5.06 to 5.94 mA | 5.509 mA | 5.485 to 5.518 mA | met |
-| pout: Pout at 0 dBm drive | ≥ 8 dBm | 11.43 dBm | 8.67 dBm, fast_hot | met |
-| pae_peak: peak PAE, every supply counted | ≥ 17 % | 45.2 % | 28.9 %, fast_hot | met |
-| h2 at +8 dBm output | ≤ −42 dBc | −60.3 dBc | −46.7 dBc, slow_hot | met |
-| h3 at +8 dBm output | ≤ −42 dBc | −59.9 dBc | −59.9 dBc, slow_hot | met |
-| vcb_q2: Q2 V_CB peak, +6 dBm drive, 2.2 V, 85 °C | ≤ 3.0 V | 3.24 V | 3.29 V, fast_hot (3.14 V at slow_hot) | **not met**, pending |
+| pout: Pout at 0 dBm drive | ≥ 8 dBm | 11.46 dBm | 8.65 dBm, fast_hot | met |
+| pae_peak: peak PAE, every supply counted | ≥ 17 % | 45.1 % | 28.8 %, fast_hot | met |
+| h2 at +8 dBm output | ≤ −42 dBc | −82.4 dBc | −55.1 dBc, slow_hot | met |
+| h3 at +8 dBm output | ≤ −42 dBc | −75.5 dBc | −62.2 dBc, slow_hot | met |
+| vcb_q2: Q2 V_CB peak, +6 dBm drive, 2.2 V, 85 °C | ≤ 3.0 V | 3.18 V | 3.24 V, fast_hot (3.07 V at slow_hot) | **not met**, pending |
 | mu: least Rollett μ, 0.1 to 30 GHz, −40 and 85 °C | ≥ 1.05 | 1.093 | 1.089, fast_hot, −40 °C | met |
 | bias_loop_pm, −40 and 85 °C | ≥ 45° | 60.6° | 58.1°, fast_hot, 85 °C | met |
 | iq_trim: trimmed Iq, 16 mismatch samples | 5.06 to 5.94 mA | — | 5.250 to 5.863 mA, slow_cold (mean 5.522 mA, σ 0.188 mA) | met |
@@ -87,12 +87,18 @@ core, with the core's own row sense_ratio at 0.2489 to 0.2493 (limits 0.2475 to 
 | cal_settle | ≤ 0.25 LSB | 0.020 LSB | 0.035 LSB, fast_hot | met |
 | pq: quiescent power at 2.0 V | ≤ 28 mW | 17.37 mW | (tt only) | met |
 | logic_bench, logic_reset | 0 | 0, 0 | (no corner) | met |
-| pae_peak_typical (stretch) | ≥ 25 % | 45.2 % | (tt only) | met |
+| pae_peak_typical (stretch) | ≥ 25 % | 45.1 % | (tt only) | met |
 | model_agreement, am_pm (stretch) | ≤ 0.5 dB, ≤ 35° | — | — | not built, pending |
 | flow_violations, slack_slow, slack_fast | 0, ≥ 0, ≥ 0 | — | — | not built, pending |
 
-H2 and H3 at tt are read high by the bench: at half the step they fall from about −60 dBc to −83 and
-−70 dBc, while Pout agrees within 0.03 dB (doc/failures.rst). In that run the benches' cpu_s summed to 2.6 CPU hours (tx 3992 s over four runs, stress 2718 s, powerup 1232 s, trim 788 s, sparam 306 s, loop 298 s, idle 32 s), the longest run was tx at slow_cold with 1415 s, and `bash .ci/run` took 25 minutes of wall time on eight cores. Figures of the design review are in
+The tx and stress benches take a fine step only in the windows that their measures read (130 and 313
+steps a period there, 21 to 43 and 82 to 106 between). At slow_hot, where H2 and H3 are worst, the tx
+bench agrees with its run at half the step within 1.7 dB on both and 0.03 dB on Pout. At tt, H2 and H3
+lie under −75 dBc, where the half-step run reads H3 6 dB lower, and stress at tt reads Pout 0.14 dB and
+V_CB 85 mV above its half-step run (doc/design_review.rst, L3). In that CI run the benches' cpu_s summed to
+2.57 CPU hours (tx 3053 s over four runs, stress 3135 s over three, powerup 1546 s, trim 838 s, sparam
+341 s, loop 299 s, idle 31 s), the longest run was stress at fast_hot with 1192 s, and `bash .ci/run`
+took 29 minutes of wall time on eight cores. Figures of the design review are in
 `doc/design_review.rst`.
 
 ## Running it
@@ -111,4 +117,4 @@ The tests (the measurement scripts and the logic testbench) run with:
 make test
 ```
 
-The whole sign-off run, both configurations in `signoff/`, is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, the tx deck held to 3 µs of drive, and the tx and stress decks at half the step, each of which takes about half an hour of one core). `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
+The whole sign-off run, both configurations in `signoff/`, is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, the tx deck held to 3 µs of drive, and the tx and stress decks at half the step, each of which takes about half an hour of one core); `make review-stress-quarter`, outside `make review`, runs stress at a quarter of the step. `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
