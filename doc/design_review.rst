@@ -239,8 +239,10 @@ marked **open**.
        logic-rail current, against a 1 nA tolerance. **Open**: at trtol = 1 between its windows, stress
        holds neither Pout within 0.1 dB nor H3 within 2 dB of its half-step run, and reads V_CB high and
        VB2's sag low; a half-step stress took 2064 CPU s here, over the 20 minutes of a run,
-       and a coarser step stopped at the drive's onset (doc/failures.rst). ``make review-tx-continued``:
-       R7.
+       and a coarser step stopped at the drive's onset (doc/failures.rst). ``make review-stress-quarter``,
+       which would show which of the two the step converges to, was started and stopped after 47 ns of
+       drive in 10 CPU minutes, since it needs over two hours of one core: not run. ``make
+       review-tx-continued``: R7.
    * - L4
      - The trimmed spread leaves 3.2σ to the limit, and a wider seed set fails.
      - serious
