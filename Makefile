@@ -91,7 +91,7 @@ review-stress-half: all $(REVIEW)/extracted/core.spice
 		--extracted $(REVIEW)/extracted/core.spice
 	SIGNOFF_DIR=$(REVIEW)/stress_half python3 benches/transmit.py stress
 
-# the stress deck at a quarter of the step, about four times the bench's time (not in review)
+# the stress deck at a quarter of the step, over two hours of one core (not in review)
 review-stress-quarter: all $(REVIEW)/extracted/core.spice
 	python3 benches/review/run.py benches/review/stress_quarter.sp $(REVIEW)/stress_quarter --corner tt --vdd 2.2 --temp 85 \
 		--extracted $(REVIEW)/extracted/core.spice
