@@ -83,7 +83,8 @@ marked **open**.
      - A figure is taken only when Pout, the bias line, VB2 and every supply's average current hold between
        two windows three loop time constants apart (180 ns here).
      - ``make review-tx-continued``, the tx deck at tt with its last plateau held to 3 µs of drive (extracted
-       core, run with the fine windows' first, PWL-edged gate, 1223 CPU s): at the bench's own stop, 550 ns
+       core, run with the fine windows' first, PWL-edged gate, 1223 CPU s, 29 steps a period over the held
+       plateau and 130 in its last window): at the bench's own stop, 550 ns
        into the +2 dBm plateau, the rule found the step settled with Pout 14.012 dBm and PAE 45.13 %; held
        to 3 µs of drive, Pout moved −0.0001 dB, PAE −0.009 points, the bias line +0.002 mV, VB2 +0.003 mV and
        the VCC current +0.02 %, all well within the rule's tolerances. The first version of the script put

@@ -259,29 +259,32 @@ current 0.54 % out. The deck went back to fixed plateaus. Any such check must re
 Fine steps only where the measures read
 ---------------------------------------
 The fix for the budget and for the harmonics of the two notes above. transmit.py reads each plateau in two
-windows of 10 carrier periods, so tx and stress now take a fine step only there: over each window and the
-10 periods before it, a pilot sine at 13 f0 across an isolated capacitor holds the step to 130 a carrier
-period (312 in stress), and between windows tx runs at ngspice's default tolerance (20 to 43 steps a
-period) and stress at trtol = 1. Decks run side by side at tt (review runner, extracted core): the bench
-took 660 CPU s against 1045 s at trtol = 1 throughout, with 109 000 rows against 193 000, and Pout at 0 dBm
-of drive read 11.463 dBm against 11.429 dBm; at half the step (trtol 0.875 and the pilot at 26 f0) it
-read 11.489 dBm. At tt every fine run put H2 and H3 under −75 dBc (−81.5 and −76.5 dBc at 13 f0, −78.6
-and −83.9 dBc at 26 f0, −80.6 and −81.8 dBc at half the step), where they scatter by about ±4 dB from run
-to run: the KLU solver alone moved H2 by 0.8 dB, so that floor is Newton's tolerance, not the step. At
-slow_hot, where H2 is a real −55 dBc, the bench and its half-step review agree within 1.7 dB (H2 −55.0
-against −56.3 dBc, H3 −61.6 against −63.3 dBc, Pout within 0.03 dB), the bench reading high.
+windows of 10 carrier periods, so tx and stress now take a fine step only there: over each window and the 10
+periods before it, a pilot sine at 13 f0 across an isolated capacitor holds the step to 130 a carrier period
+(312 in stress), and between windows tx runs at ngspice's default tolerance (20 to 43 steps a period) and
+stress at trtol = 1. Decks run side by side at tt (review runner, extracted core, with the gate's first,
+PWL-edged form): the bench took 660 CPU s against 1045 s at trtol = 1 throughout, with 109 000 rows against
+193 000, and Pout at 0 dBm of drive read 11.463 dBm against 11.429 dBm; at half the step (trtol 0.875 and
+the pilot at 26 f0) it read 11.489 dBm. At tt every fine run put H2 and H3 under −75 dBc. H2 stayed within
+−78.6 to −82.4 dBc over the runs (the KLU solver alone moved it by 0.8 dB), but H3 at 0 dBm of drive read
+−75.5 to −76.7 dBc in the four runs at 13 f0 (CI included) and −81.5 to −83.9 dBc at 26 f0 and at half the
+step, so at tt the bench's H3 is still about 6 dB high from the step, 33 dB inside the limit. At slow_hot,
+where H2 and H3 are worst, the bench and its half-step review agree within 1.7 dB (H2 −55.0 against −56.3
+dBc, H3 −61.6 against −63.3 dBc, Pout within 0.03 dB), the bench reading high.
 
 Stress stopped at the edge of a fine window
 -------------------------------------------
 The first gate of the fine windows was a PWL source with 20 ps edges. Its corners are breakpoints, where
-ngspice drops to first order and cuts the step, and at tt, +6 dBm, stress stopped with too small a step in
-a Q2 finger exactly where the first window opened (9.563 µs), at trtol = 1 and at 0.125 alike. The same
-deck with the pilot off, or with a gate of tanh edges, which sets no breakpoint, ran on past 9.6 µs (both
-were stopped there, once they had passed the point). The gate is now a sum of tanh boxes. Stress at the default tolerance had stopped earlier still, at the drive's onset,
-with the Q2 bias transistor's self-heating at NaN. Two more tries at a coarser step between the windows
-failed the same way at tt, slow_hot and fast_hot (``signoff sim ... stress``, 2.2 V, 85 °C): the default
-tolerance with the drive brought on by a tanh edge in place of the PWL corner (stopped 2.9 to 8.7 ns after
-9 µs), and trtol = 3 (stopped 2.6 to 80 ns into the drive). So stress keeps trtol = 1 between its windows.
+ngspice drops to first order and cuts the step, and at tt (2.0 V, 27 °C, review runner), +6 dBm, stress
+stopped with too small a step in a Q2 finger exactly where the first window opened (9.563 µs), at trtol = 1
+and at 0.125 alike. The same deck with the pilot off, or with a gate of tanh edges, which sets no
+breakpoint, ran on past 9.6 µs (both were stopped there, once they had passed the point). The gate is now a
+sum of tanh boxes. Stress at the default tolerance, in the same conditions, had stopped earlier still, at
+the drive's onset, with the Q2 bias transistor's self-heating at NaN. Two more tries at a coarser step
+between the windows failed the same way at tt, slow_hot and fast_hot (``signoff sim ... stress``, 2.2 V, 85
+°C): the default tolerance with the drive brought on by a tanh edge in place of the PWL corner (stopped 2.9
+to 8.7 ns after 9 µs), and trtol = 3 (stopped 2.6 to 80 ns into the drive). So stress keeps trtol = 1
+between its windows.
 
 Time stamps that no longer increased
 ------------------------------------

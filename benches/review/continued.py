@@ -2,8 +2,9 @@
 """The tx bench's last step judged at its own stop and again after the drive was held to 3 us.
 
 Reads transmit.dat of tx_continued.sp. The bench's own stop is 550 ns after the last drive change
-began; the record goes on to its end. Prints both sets of figures, the settled verdict at the own stop, and
-the differences that the design review bounds (0.05 dB of Pout, 0.2 points of PAE).
+began; the record goes on to its end. Prints both sets of figures, the settled verdict at the own stop,
+the differences that the design review bounds (0.05 dB of Pout, 0.2 points of PAE), and the steps a
+period over the held plateau and in the last window.
 """
 
 import os
@@ -53,6 +54,9 @@ def main():
         print(f"held to {1e6 * end:.3f} us: Pout {at_end['pout_dbm']:.3f} dBm, PAE {at_end['pae_pct']:.2f} %")
         drive_on = float(table["time"][transmit.np.argmax(table["amp"] > 0)])
         print(f"drive_us = {1e6 * (end - drive_on):.4g}")
+        held_start = own - OWN_PLATEAU + RAMP
+        print(f"steps_per_period = {transmit.steps_per_period(table['time'], held_start, end):.4g}")
+        print(f"steps_per_period_window = {transmit.steps_per_period(table['time'], *transmit.window(end)):.4g}")
         print(f"pout_change_db = {at_end['pout_dbm'] - at_own['pout_dbm']:.4g}")
         print(f"pae_change_points = {at_end['pae_pct'] - at_own['pae_pct']:.4g}")
         for name in ("bline", "vb2"):
