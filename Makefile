@@ -7,7 +7,7 @@ CONFIG := signoff/mekra_trap.toml
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all deps logic layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half review-stress-quarter
+.PHONY: all deps logic flow model plots layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half review-stress-quarter
 
 all: logic layout
 
@@ -17,6 +17,18 @@ deps:
 
 logic:
 	$(MAKE) -C logic cosim BUILD=$(abspath $(BUILD))/logic
+
+# The calibration logic through the stock OpenROAD flow: routed, timed at slow and fast (flow/run.sh)
+flow:
+	bash flow/run.sh
+
+# Model bench at the typical corner: tables, drive sweep and the whole macro at the peak-PAE drive
+model: all deps
+	signoff sim $(CONFIG) model --corner tt
+
+# Datasheet plots and table of rows from the last sign-off run; RUN names that run
+plots:
+	$(PYTHON) doc/plots.py --spec $(BUILD)/signoff/mekra_trap/spec --run "$(RUN)"
 
 # Draw the core for DRC, LVS and extraction
 layout: $(BUILD)/layout/core.gds

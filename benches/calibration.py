@@ -11,6 +11,8 @@ from transmit import MeasureError, need, read_table, run
 
 CLOCK_PERIOD = 1e-6
 LSB_SHARE = 0.01
+BITS = 6
+# untrimmed current: the reset code, read over this window before the first decision edge
 UNTRIMMED_WINDOW = (0.6e-6, 0.1e-6)
 TRIMMED_DELAY = 0.3e-6
 
@@ -47,37 +49,43 @@ def measure(table):
     edges = rising(time, table["clk"], threshold)
     cycles = int(np.count_nonzero((edges > enable) & (edges <= done)))
 
+    # The search decides one bit on each of the last six edges up to CAL_DONE. The cycles before the
+    # first of them hold the reset code while the rails and the bias come up.
+    decisions = edges[(edges > enable) & (edges <= done + 0.5 * CLOCK_PERIOD)][-BITS:]
+    if len(decisions) < BITS:
+        raise MeasureError(f"only {len(decisions)} clock edges between the enable and CAL_DONE, so not {BITS} decisions")
+    first = decisions[0]
+    if first - UNTRIMMED_WINDOW[0] < time[0]:
+        raise MeasureError("the record starts too late to read the untrimmed current")
+
     figures = {
-        "iq_untrimmed_ma": 1e3 * window_mean(time, table["icc"], enable - UNTRIMMED_WINDOW[0],
-                                             enable - UNTRIMMED_WINDOW[1]),
+        "iq_untrimmed_ma": 1e3 * window_mean(time, table["icc"], first - UNTRIMMED_WINDOW[0],
+                                             first - UNTRIMMED_WINDOW[1]),
         "cycles": cycles,
     }
     if time[-1] - done < 2 * TRIMMED_DELAY:
         raise MeasureError("the record ends too soon after CAL_DONE to read the trimmed current")
     figures["iq_ma"] = 1e3 * window_mean(time, table["icc"], done + TRIMMED_DELAY, time[-1])
 
-    # Judge the settling over the last quarter of every cycle of the search
+    # Judge the settling over the last quarter of every cycle that ends in a decision
     difference = table["sense"] - table["ref"]
-    lsb = LSB_SHARE * window_mean(time, table["vdd"] - table["ref"], enable, done)
+    lsb = LSB_SHARE * window_mean(time, table["vdd"] - table["ref"], first, done)
     worst = 0.0
     currents = []
     differences = []
-    search = edges[(edges > enable) & (edges < done)]
-    for edge in search:
-        chosen = (time >= edge + 0.75 * CLOCK_PERIOD) & (time <= edge + CLOCK_PERIOD)
+    for edge in decisions:
+        chosen = (time >= edge - 0.25 * CLOCK_PERIOD) & (time <= edge)
         if np.count_nonzero(chosen) < 2:
-            raise MeasureError(f"too few samples in the cycle after {edge:.3g} s")
+            raise MeasureError(f"too few samples in the cycle before {edge:.3g} s")
         worst = max(worst, float(np.ptp(difference[chosen])))
         currents.append(float(np.mean(table["icc"][chosen])))
         differences.append(float(np.mean(difference[chosen])))
-    if len(search) == 0:
-        raise MeasureError("no clock edge between the enable and CAL_DONE")
     figures["settle_lsb"] = worst / lsb
 
     # Fit the settled trials for the current at which the comparator input crosses zero
     # The trimmed current lands within one code step of this threshold, so the threshold carries the
     # systematic error of the sense and reference paths without the code quantisation.
-    if len(search) < 3 or np.ptp(currents) <= 0:
+    if np.ptp(currents) <= 0:
         raise MeasureError("too few distinct trials to fit the comparator threshold")
     slope, offset = np.polyfit(currents, differences, 1)
     if slope >= 0:

@@ -3,12 +3,12 @@ powerup: supply ramp, calibration with the logic co-simulated, then transmit
 .include $ROOT/circuits/mekra_trap.spice
 .include $ROOT/benches/supplies.inc
 
-.param cal_start = 2.2u
+.param cal_start = 0.2u
 .include $ROOT/benches/logic_pins.inc
 
-* 0 dBm available from 10 us, once the calibration is done, held for three loop time constants
+* 0 dBm available from 11 us, once the calibration is done, held for three loop time constants
 * of the slowest corner (3 x 60 ns) and a window after the bias has settled
-vamp amp 0 pwl(0 0 10u 0 {10u+1n} {sqrt(0.4)} 11u {sqrt(0.4)})
+vamp amp 0 pwl(0 0 11u 0 {11u+1n} {sqrt(0.4)} 12u {sqrt(0.4)})
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
 rload RFOUT 0 50
@@ -27,7 +27,7 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 * No global step limit, so the step is small only once the drive is on.
 .control
 set num_threads=1
-tran 1n 10.451u uic
+tran 1n 11.451u uic
 let bline = v(xdut.xanalog.bline)
 let vb2 = v(xdut.xanalog.xsplit.vb2)
 let q1c = v(xdut.xanalog.xsplit.xcore.xfinger01_mid)

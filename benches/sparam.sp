@@ -57,6 +57,12 @@ let mu_min_ghz = real(frequency[at_min])/1e9
 echo "mu_min = $&mu_min"
 echo "mu_min_ghz = $&mu_min_ghz"
 
+* keep mu against frequency for the datasheet
+let mu_real = real(mu)
+set wr_singlescale
+set wr_vecnames
+wrdata mu.dat mu_real
+
 * spot values at f0
 sp lin 1 2.44g 2.44g
 let s11_db = db(s_1_1)

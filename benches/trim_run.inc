@@ -1,6 +1,6 @@
 * Calibration run with the logic co-simulated, after the supplies
 
-.param cal_start = 3.2u
+.param cal_start = 0.2u
 .include $ROOT/benches/logic_pins.inc
 
 * terminated RF ports
@@ -15,8 +15,8 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 
 .control
 set num_threads=1
-tran 1n 12u uic
-let steps_per_us = length(time)/12
+tran 1n 11.5u uic
+let steps_per_us = length(time)/11.5
 echo "steps_per_us = $&steps_per_us"
 let icc = -i(vcc)
 let clk = v(CLK)

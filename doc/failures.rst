@@ -302,3 +302,32 @@ drive settles to still depends on the step between the windows. The bench theref
 VB2's sag low at trtol = 1. A finer step between the windows would cost about twice the bench's 900 to
 1200 CPU s, over the 20 minutes that a run may take, and the coarser steps tried stopped at the drive's
 onset (above), so this stays open with the row vcb_q2, whose cause, Q2's saturation, it shares.
+
+Model table stopped above +3 dBm
+--------------------------------
+The model's table run drove the RF path through a staircase at ngspice's default tolerance between its
+measurement windows, as tx does up to +2 dBm. At tt it stopped with too small a step 1.7 ns after the onset
+of +4.5 dBm, and, with 16 ns of fine step after each onset, 0.95 ns after that fine step ended at +3 dBm.
+Both times the V_BE-multiplier transistor of the Q2 bias had its self-heating at NaN: VB2 sags under
+drive and turns that transistor off, and the step had grown. A 20 ns ramp in place of the 1 ns step, itl4 =
+100 and rshunt = 1e12 each stopped at the same point of a +3, +5.5, +8 dBm staircase. A second pilot tone
+over the whole plateau, like the fine windows' own, bounds the step instead: at 3 f0 the run still stopped at
++5.5 dBm, at 4 f0 at +8 dBm, and at 6 f0 it ran through at about 64 steps a period. The model's decks now
+hold that pilot over every plateau of +2 dBm and more (``benches/model_hold.inc``).
+
+The model's macro ran without its logic
+---------------------------------------
+The model bench writes its own decks, and the first of them left the top level's ``$ROOT`` in the path of
+the co-simulated logic, since ngspice fills in no variable in an included file. It read ``$root``, failed
+to load the Icarus image with only a warning, and the SAR's outputs stayed low: at slow_hot the macro sat
+at code 0 with 3.69 mA. The bench's first step, which compares the macro's quiescent point with that of
+the blocks behind the table, stopped it there. The bench now pastes the project's includes into its decks
+with ``$ROOT`` filled in, and fails on an unopened file or a mismatched co-simulation port count.
+
+Reset released before the logic rail
+------------------------------------
+The benches released RST_N at 0.1 µs, while VDDL was still at a tenth of its level. The co-simulated logic
+is always powered, so the runs passed, but on silicon the registers come up with their supply in any state,
+after their reset has ended, and one of them (a search past its last bit) never ended. The benches now
+release RST_N at 1.1 µs, after the rails, and raise CAL_EN at 0.2 µs, during the ramp. The search logic
+starts a new search from that state, and the logic bench forces it.

@@ -15,24 +15,27 @@ SENSE_GAIN = 55.0
 THRESHOLD = 5.5e-3 + 3e-3 / SENSE_GAIN
 
 
-def trim_record(done_edge=8, tau=20e-9, step_volts=3e-3, end=12e-6):
-    """Synthetic search: enable at 3.2 us, a code step at every clock edge, CAL_DONE after done_edge edges."""
+def trim_record(first_decision=5.5e-6, tau=20e-9, step_volts=3e-3, end=11.5e-6):
+    """Synthetic search: the rails ramp from 0, the enable at 0.2 us, six decisions a clock edge apart
+    from first_decision, and CAL_DONE on the last of them."""
     time = np.arange(0, end, 2e-9)
     clk = np.where((time % 1e-6) >= 0.5e-6, VLOGIC, 0.0)
-    enable_time = 3.2e-6
-    cal_en = np.where(time >= enable_time, VLOGIC, 0.0)
-    first_edge = 3.5e-6
-    done_time = first_edge + (done_edge - 1) * 1e-6 + 1e-9
-    cal_done = np.where(time >= done_time, VLOGIC, 0.0)
-    ref = np.full_like(time, 1.7)
-    difference = np.zeros_like(time)
-    for index in range(done_edge - 1):
-        edge = first_edge + index * 1e-6
-        after = time >= edge
-        difference[after] += step_volts * (-1) ** index * (1 - np.exp(-(time[after] - edge) / tau))
+    cal_en = np.where(time >= 0.2e-6, VLOGIC, 0.0)
+    edges = first_decision + 1e-6 * np.arange(6)
+    cal_done = np.where(time >= edges[-1] + 1e-9, VLOGIC, 0.0)
 
-    # move the bank current with each trial, 55 mV of comparator input a milliampere about the threshold
-    icc = np.where(time >= enable_time, THRESHOLD - difference / SENSE_GAIN, 5.2e-3)
+    # hold the reset code a step above the threshold, then move one step at each decision
+    step = step_volts / SENSE_GAIN
+    levels = [THRESHOLD + step] + [THRESHOLD - step * (index % 2) for index in range(6)]
+    icc = np.full_like(time, levels[0])
+    for index, edge in enumerate(edges):
+        after = time >= edge
+        icc[after] = levels[index] + (levels[index + 1] - levels[index]) * (1 - np.exp(-(time[after] - edge) / tau))
+    icc *= np.clip(time / 2e-6, 0, 1)
+
+    # 55 mV of comparator input a milliampere about the threshold
+    ref = np.full_like(time, 1.7)
+    difference = (THRESHOLD - icc) * SENSE_GAIN
     return {
         "time": time, "icc": icc, "clk": clk, "cal_en": cal_en, "cal_done": cal_done,
         "sense": ref + difference, "ref": ref, "vdd": np.full_like(time, 2.0),
@@ -42,9 +45,9 @@ def trim_record(done_edge=8, tau=20e-9, step_volts=3e-3, end=12e-6):
 
 def test_known_search():
     figures = calibration.measure(trim_record())
-    assert figures["cycles"] == 8
+    assert figures["cycles"] == 11
     assert figures["iq_ma"] == pytest.approx(5.5, abs=1e-6)
-    assert figures["iq_untrimmed_ma"] == pytest.approx(5.2, abs=1e-6)
+    assert figures["iq_untrimmed_ma"] == pytest.approx(1e3 * THRESHOLD + 3 / SENSE_GAIN, abs=1e-6)
     assert figures["settle_lsb"] < 1e-3
     assert figures["iq_threshold_ma"] == pytest.approx(1e3 * THRESHOLD, abs=1e-4)
 
@@ -57,7 +60,12 @@ def test_slow_settling_is_seen():
 
 
 def test_cycle_count_follows_done():
-    assert calibration.measure(trim_record(done_edge=11, end=16e-6))["cycles"] == 11
+    assert calibration.measure(trim_record(first_decision=6.5e-6, end=13e-6))["cycles"] == 12
+
+
+def test_untrimmed_before_the_power_up_fails():
+    with pytest.raises(MeasureError):
+        calibration.measure(trim_record(first_decision=0.5e-6, end=7e-6))
 
 
 def test_missing_done_fails():

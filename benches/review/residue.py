@@ -49,8 +49,8 @@ def measure(table):
     rows = trials(table)
     if not rows or not rows[-1][3]:
         raise MeasureError("CAL_DONE never rose")
-    # the row before CAL_DONE is the cycle that latches the code; the ones before it are trials
-    decided = rows[:-2]
+    # CAL_DONE rises on the last decision, so the six rows before the last are the trials
+    decided = rows[:-1][-6:]
     if len(decided) < 3:
         raise MeasureError("fewer than three trials before CAL_DONE")
     last, before = decided[-1], decided[-2]

@@ -3,7 +3,7 @@ trim_residue: calibration whose last trial sits 0.02 LSB from the comparator thr
 .include $ROOT/circuits/mekra_trap.spice
 .include $ROOT/benches/supplies.inc
 
-.param cal_start = 3.2u
+.param cal_start = 0.2u
 .include $ROOT/benches/logic_pins.inc
 
 * terminated RF ports
@@ -20,7 +20,7 @@ rshunt xdut.xanalog.xsplit.ref 0 {r_shunt}
 
 .control
 set num_threads=1
-tran 1n 12u uic
+tran 1n 11.5u uic
 let icc = -i(vcc)
 let clk = v(CLK)
 let cal_en = v(CAL_EN)
