@@ -38,9 +38,14 @@ CHECK_PLATEAU_S = 650e-9
 # Whole macro calibrated by its own logic, with no drive: CAL_DONE at 10.5 us
 QUIET_MACRO_S = 11e-6
 
-# Drives from which the step is bounded over the whole plateau, and from which more strongly (model_hold.inc)
-HOLD_FROM_DBM = 2.0
-STRONG_FROM_DBM = 6.0
+# Drives from which the whole plateau runs at the fine windows' step. At +3 dBm and above, ngspice's default
+# tolerance let the step grow until the Q2 bias network's V_BE-multiplier transistor, turned off as VB2
+# sags, stopped the run with too small a step (tt: 2 to 21 ns after the onsets of +3, +4.5 and +5.5 dBm),
+# and pilots at 6 and 10 f0 over those plateaus left the supply currents between the windows 0.7 to 3 %
+# away from the fine windows' own, so that each window began from a state that the loop (60 ns) had not
+# yet carried to the fine step's, and the windows disagreed by 0.11 % at slow_cold (+4 dBm) and 0.21 % at
+# slow_hot (the check at +5.6 dBm) with the envelope settled.
+FINE_FROM_DBM = 2.0
 
 # Quiescent agreement of the macro with the blocks of the table: one code step of Iq is 1 %, and a code
 # step moves the bias line by about 1 mV
@@ -61,20 +66,17 @@ def amplitude(pavs_dbm, source_ohm=transmit.SOURCE_OHM):
 
 
 def staircase(drives_dbm, start, plateaus):
-    """PWL drive amplitude, the gates of the fine windows and of the step bound, and the run time of a
-    drive staircase from start; with no drives, a quiescent run to start."""
+    """PWL drive amplitude, the gate of the fine step (the windows, and the whole of each plateau from
+    FINE_FROM_DBM) and the run time of a drive staircase from start; with no drives, a quiescent run to
+    start."""
     points = [(0.0, 0.0), (start, 0.0)]
     boxes = []
-    holds = []
-    strong = []
     time = start
     for drive, plateau in zip(drives_dbm, plateaus):
         level = amplitude(drive)
         points.append((time + 1e-9, level))
-        if drive >= STRONG_FROM_DBM:
-            strong.append(f"fwbox({time - 1e-9:.12g}, {time + plateau:.12g})")
-        elif drive >= HOLD_FROM_DBM:
-            holds.append(f"fwbox({time - 1e-9:.12g}, {time + plateau:.12g})")
+        if drive >= FINE_FROM_DBM:
+            boxes.append(f"fwbox({time - 1e-9:.12g}, {time + plateau:.12g})")
         time += plateau
         points.append((time, level))
         boxes.append(f"fwbox({time:.12g} - settle_gap - fw_span, {time:.12g} - settle_gap)")
@@ -82,8 +84,6 @@ def staircase(drives_dbm, start, plateaus):
     pwl = " ".join(f"{t:.12g} {v:.12g}" for t, v in points)
     lines = [f"vamp amp 0 pwl({pwl})",
              "bfwgate fwgate 0 v = " + (" + ".join(boxes) or "0"),
-             "bholdgate holdgate 0 v = " + (" + ".join(holds) or "0"),
-             "bstronggate stronggate 0 v = " + (" + ".join(strong) or "0"),
              f".param run_time = {time:.12g}"]
     return "\n".join(lines) + "\n"
 

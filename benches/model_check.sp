@@ -15,7 +15,6 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mek
 
 .param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
-.include $ROOT/benches/model_hold.inc
 
 * keep only what the search and the record read
 .save v(amp) v(src) v(rfin) v(rfout) v(comp) v(vcc) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl)

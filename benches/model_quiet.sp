@@ -16,7 +16,6 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 
 .param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
-.include $ROOT/benches/model_hold.inc
 
 * keep only what the record reads
 .save v(amp) v(src) v(rfin) v(rfout) v(vcc) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl) v(cal_done)

@@ -9,6 +9,5 @@ model table: RF path with its bias feed under a drive staircase
 
 .param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
-.include $ROOT/benches/model_hold.inc
 .include $ROOT/benches/model_rf.inc
 .end

@@ -50,15 +50,15 @@ def test_staircase_levels_and_windows():
     assert ".param run_time = 1.5e-06" in text
     assert "fwbox(1.2e-06 - settle_gap - fw_span, 1.2e-06 - settle_gap)" in text
     assert "fwbox(1.5e-06 - fw_span, 1.5e-06)" in text
-    # only the +4 dBm plateau is held at the bounded step
-    assert "bholdgate holdgate 0 v = fwbox(1.199e-06, 1.5e-06)\n" in text
+    # only the +4 dBm plateau runs at the fine step throughout
+    assert "fwbox(1.199e-06, 1.5e-06)" in text
+    assert "fwbox(0.999e-06" not in text and "fwbox(9.99e-07" not in text
 
 
 def test_staircase_without_drive_is_quiescent():
     text = model.staircase((), 10e-6, ())
     assert "pwl(0 0 1e-05 0)" in text
     assert "bfwgate fwgate 0 v = 0\n" in text
-    assert "bholdgate holdgate 0 v = 0\n" in text
     assert ".param run_time = 1e-05" in text
 
 
