@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed by reading, against the specification, before any circuit existed (findings R1 to
 R13), and a second reading added two cases (S1 and S2). The first circuit was then reviewed as netlists and
-waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The table keeps every finding with
-its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
+waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The plan of the model bench,
+the calibration logic's start-up order and its flow had one more reading too (N1 to N8). The table keeps
+every finding with its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
 "CI" are the sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make
 review-*`` are the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs
 named ``signoff sim`` were made with that command while designing. Since the core was drawn, every bench
@@ -280,4 +281,73 @@ marked **open**.
      - The CPU budget could not close on the first plan.
      - serious
      - The revised budget of C3 and the table of runs × CPU seconds in R8.
-     - Cost met in CI (R8); accuracy at half the step still **open** (L3).
+     - Cost met in an earlier CI (R8); **open** again in CI at commit a0f6b42, 12.4 CPU hours and 148
+       minutes with the model bench (N3); accuracy at half the step still **open** (L3).
+   * - N1
+     - The model's table run stops at the default tolerance above +3 dBm, with the Q2 bias transistor's
+       self-heating at NaN (tt, 0.95 ns after the fine step of the +3 dBm onset ended), so no model figure
+       is printed.
+     - fatal
+     - Every plateau of +2 dBm and more runs at the fine windows' step throughout (``benches/model.py``);
+       a 20 ns ramp, itl4 = 100, rshunt and pilots at 3 and 4 f0 were tried and stopped, and pilots at 6
+       and 10 f0 ran but moved the windows (failure notes).
+     - CI at commit a0f6b42: the table ran through +8 dBm at all four corners, 130 to 131 steps a period over
+       +4 and +8 dBm, and the check through its plateau at +4, +5.4 and +8 dBm.
+   * - N2
+     - The plateaus (400 ns at +3 to +8 dBm, 650 ns in the check) are shorter than tx at slow_cold and stress
+       at tt needed to settle (550 and 750 ns).
+     - serious
+     - The drive starts 9 µs into each run, 3.5 µs after the search's last code as in tx, with plateaus
+       of 250, 450, 450, 450 and 550 ns at −20, −6, +1, +4 and +8 dBm and 650 ns in the check; every
+       plateau is judged by the settled-envelope rule, and none that moved prints a figure.
+     - CI at commit a0f6b42: all 20 table plateaus and the four checks settled. Before the fine step
+       throughout, ``signoff sim ... model`` found +4 dBm at slow_cold (icc −0.109 %) and the check at slow_hot
+       (idd −0.21 %) unsettled (failure notes).
+   * - N3
+     - The model bench takes about three times the 20 CPU minutes that a run may take in CI.
+     - serious
+     - Five table drives in place of six, and the quiescent comparison first, so that a macro that
+       differs from its blocks costs under a minute. No cheaper table holds the settled-envelope rule at
+       +4 and +8 dBm.
+     - **Open.** CI at commit a0f6b42: 5730 to 6284 CPU s a corner (table 3462 to 4096 s, check 2012 to 2166 s,
+       quiescent runs about 150 s), five times the 20 minutes; listed under budget in the pending list.
+   * - N4
+     - The fault aimed at the model (the Q2 bias fed from VDDL in the top level) moves no figure of the
+       table, only the macro's.
+     - minor
+     - None: a slip in a block that the table also simulates moves the model and the macro alike, so no
+       comparison of the two can see it. The model bench compares the assembled macro with its blocks,
+       and the slip shows there.
+     - By hand at tt on a patched copy: the bench stopped at its quiescent comparison, VB2 1.099 V in the
+       macro against 1.306 V in the blocks, after 52 CPU s. CI at commit a0f6b42: stopped at all four
+       corners, but a run that ends in an error is no catch for signoff, so the fault is **open** (failure
+       notes).
+   * - N5
+     - The logic fault is caught only by 3 µs supply ramps, where the correct search settles to 0.242 LSB
+       against 0.25.
+     - serious
+     - The hold's comment and the logic bench's slow ramps are 2.5 µs.
+     - Logic bench: 0 failures, worst settling 0.119 LSB at 2.5 µs; with the fault, 59 failures.
+   * - N6
+     - The benches released RST_N at 0.1 µs, with VDDL at a tenth of its level. On silicon the registers
+       come up with their supply after the reset, and a search past its last bit never ended.
+     - serious
+     - The benches release RST_N at 1.1 µs, after the ramp, with CAL_EN raised at 0.2 µs during it; the
+       datasheet asks for RST_N low until VDDL is up; the search restarts from that state.
+     - Logic bench case "search past its last bit": 0 failures, 1 without the fix. ``signoff sim ... trim``
+       at slow_cold in this order: 11 cycles, settling 0.009 LSB, 5.484 mA.
+   * - N7
+     - The search takes 10 edges against the plan's 8, and counts from the later of CAL_EN and the reset
+       release, not from CAL_EN.
+     - minor
+     - Stated in the datasheet: ten edges after the later of the two, 11 after CAL_EN in the benches'
+       order, within the limit of 12.
+     - CI row cal_cycles: 11 in each of its 20 trim runs (four corners and 16 mismatch samples at slow_cold),
+       with cal_settle 0.014 LSB at the most.
+   * - N8
+     - error_db cannot see the interpolation: the peak-PAE drive tends to fall on a table drive.
+     - minor
+     - The bench prints drive_from_table_db, and the datasheet says what the agreement covers.
+     - CI at commit a0f6b42: drive_from_table_db 0 at tt, slow_cold and fast_hot, 1.4 dB at slow_hot, where
+       error_db is 0.274 dB (the model low); the others 0.0006 to 0.0018 dB.
+

@@ -312,8 +312,9 @@ Both times the V_BE-multiplier transistor of the Q2 bias had its self-heating at
 drive and turns that transistor off, and the step had grown. A 20 ns ramp in place of the 1 ns step, itl4 =
 100 and rshunt = 1e12 each stopped at the same point of a +3, +5.5, +8 dBm staircase. A second pilot tone
 over the whole plateau, like the fine windows' own, bounds the step instead: at 3 f0 the run still stopped at
-+5.5 dBm, at 4 f0 at +8 dBm, and at 6 f0 it ran through at about 64 steps a period. The model's decks now
-hold that pilot over every plateau of +2 dBm and more (``benches/model_hold.inc``).
++5.5 dBm, at 4 f0 at +8 dBm, and at 6 f0 it ran through at about 64 steps a period, but stopped at
+fast_hot 371 ns into +8 dBm, which 10 f0 then carried. Those pilots were later replaced by the fine
+windows' own step over the whole of such plateaus (next entry).
 
 The model's macro ran without its logic
 ---------------------------------------
@@ -331,3 +332,26 @@ is always powered, so the runs passed, but on silicon the registers come up with
 after their reset has ended, and one of them (a search past its last bit) never ended. The benches now
 release RST_N at 1.1 µs, after the rails, and raise CAL_EN at 0.2 µs, during the ramp. The search logic
 starts a new search from that state, and the logic bench forces it.
+
+Settled envelopes that the step-bound pilots moved
+--------------------------------------------------
+With pilots at 6 f0 (+2 to +6 dBm) and 10 f0 (above) over the strong plateaus, between the fine windows at
+13 f0, the model bench at the four corners (``signoff sim ... model``, one corner each, four at once) found
+two plateaus unsettled: the table's +4 dBm at slow_cold, where icc moved −0.109 % between the windows, and
+the check at slow_hot at the peak-PAE drive of +5.6 dBm, where idd moved −0.21 %. Read in 10-period
+windows every 25 ns, both envelopes held still to 0.01 % from about 250 ns on, but the supply currents
+between the windows lay 0.7 % (idd, slow_hot) to 3.4 % (icc, slow_cold) away from the fine windows' own, and
+each window began from that state, which the bias loop (60 ns) had not yet carried to the fine step's. So
+the two windows read the step change, not the envelope. Every plateau of +2 dBm and more now runs at the
+fine windows' step throughout, with no change of step before its windows; the pilots are gone. That costs
+about 130 steps a period over those plateaus against 64 to 104.
+
+A fault caught by an error is no catch
+--------------------------------------
+The circuit fault aimed at the model (the Q2 bias fed from VDDL in the top level) stopped the model bench
+at its quiescent comparison at all four corners in CI at commit a0f6b42 (VB2 0.983 to 1.130 V in the
+macro against 1.246 to 1.351 V in the blocks, about 100 CPU s a corner). The bench then exits with an
+error and prints no model.error_db, and signoff counts a run that gives no value as no catch, so the
+faults check failed. The comparison stays, since it keeps a macro that the model does not describe from
+costing a whole run. The fault is listed as open in the pending list until it is aimed at a figure that
+the bench prints.
