@@ -28,7 +28,8 @@ xdac b0 b1 b2 b3 b4 b5 b0_n b1_n b2_n b3_n b4_n b5_n rep_c idac VDD 0 dac
 xq2bias vb2 VDD 0 q2bias
 xsenseref sense ref VDD 0 sense_ref
 
-* comparator bias diode
+* The comparator's own bias diode (8/2 um, as in the comparator), so the bias block's comparator leg
+* carries its 10 uA into the same load as in the macro
 xcompdiode ibias_comp ibias_comp 0 0 sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * DAC switch gates, each through the output resistance of a level shifter's inverter

@@ -177,6 +177,7 @@ SOURCES = {
     "flow": "routed layout, OpenSTA",
 }
 TRANSISTORS = "transistors, extracted core"
+NO_CORNER = ("logic", "flow")
 
 
 def spec_rows(paths):
@@ -219,8 +220,10 @@ def rows_table(spec, run, paths, path):
         if entry is None:
             raise PlotError(f"row {row['name']} is not in table.md")
         unit = f" {entry['unit']}" if entry["unit"] else ""
-        worst = f"{entry['worst']}{unit}, {entry['where']}" if entry["worst"] else "-"
         bench = row["figure"].split(".")[0]
+        # the benches with no process corner are filed under tt by signoff
+        where = "no corner" if bench in NO_CORNER else entry["where"]
+        worst = f"{entry['worst']}{unit}, {where}" if entry["worst"] else "-"
         source = "model" if row["name"] == "am_pm" else SOURCES.get(bench, TRANSISTORS)
         state = entry["status"].replace(" on the schematic", "")
         lines += [f"   * - {row['name']}", f"     - {row['about']}", f"     - {entry['limit']}{unit}",
