@@ -20,20 +20,30 @@ sys.path.insert(0, os.path.join(ROOT, "model"))
 import transmit  # noqa: E402
 from transmit import MeasureError  # noqa: E402
 
-# Table drives, dense where the stage compresses and PAE peaks, and the plateau of each: three loop
-# time constants between the settled-envelope windows (transmit.py) after the settling from the step
-# before, which is short where the drive moves the bias little
-TABLE_DRIVES_DBM = (-20.0, -6.0, 1.0, 4.0, 8.0)
-TABLE_PLATEAUS_S = (250e-9, 450e-9, 450e-9, 450e-9, 550e-9)
+# Table drives, dense where the stage compresses and PAE peaks, as transistor runs that go side by side: the
+# weak drives as one staircase at the default tolerance, and each strong drive a single plateau of its own
+# from the quiescent point, at the fine step throughout. Each plateau is its settling from the step before,
+# then three loop time constants between the settled-envelope windows (transmit.py) and the last window.
+# A weak step settles within 250 ns. From no drive, a strong step rings with the bias loop: at slow_hot
+# the supply current read in 10-period windows every 25 ns still swung 0.08 % at 275 ns after the step to
+# +4 dBm and 0.08 % at 350 ns after the step to +8 dBm, and both plateaus read unsettled at 450 and 500 ns
+# (idd +0.108 % and -0.147 % between the windows). So the early window starts 310 ns after the step at
+# +4 dBm and 410 ns after it at +8 dBm.
+TABLE_RUNS = (
+    ("table_low", (-20.0, -6.0, 1.0), (250e-9, 450e-9, 450e-9)),
+    ("table_p4", (4.0,), (500e-9,)),
+    ("table_p8", (8.0,), (600e-9,)),
+)
+TABLE_DRIVES_DBM = tuple(drive for _, drives, _ in TABLE_RUNS for drive in drives)
 # The drive starts 3.5 us after the search's last code, as in tx. Started after 0.5 and 1.5 us, the bank
 # current at -20 dBm still moved 0.12 to 0.23 % between the windows at slow_hot, and after 250 ns at
 # -6 dBm it moved 0.32 % at fast_hot.
 TABLE_DRIVE_START_S = 9e-6
 
-# Whole-macro check: one plateau from no drive once the code is found, as in tx; at tt the plateau settled
-# after 350 ns at +4 dBm
+# Whole-macro check: one plateau from no drive once the code is found, as in tx, as long as the table's
+# plateau from no drive at +8 dBm, the largest step that the peak-PAE drive can make
 CHECK_DRIVE_START_S = 9e-6
-CHECK_PLATEAU_S = 650e-9
+CHECK_PLATEAU_S = 600e-9
 
 # Whole macro calibrated by its own logic, with no drive: CAL_DONE at 10.5 us
 QUIET_MACRO_S = 11e-6
@@ -113,40 +123,70 @@ def deck(path, run_dir, header, netlist):
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
-def simulate(name, deck_path, drive_text, header, netlist, run_dir):
-    """Run one deck in its own folder under run_dir; its CPU seconds and its folder."""
-    folder = os.path.join(run_dir, name)
-    os.makedirs(folder, exist_ok=True)
-    shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
-                             ".spiceinit"), folder)
-    with open(os.path.join(folder, os.path.basename(deck_path).replace("model_", "").replace(".sp", "_drive.inc")),
-              "w") as handle:
-        handle.write(drive_text)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(deck(deck_path, folder, header, netlist))
-    log = os.path.join(folder, name + ".log")
-    print(f"model: running {name} in ngspice", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                env=dict(os.environ, PDK="ihp-sg13g2"))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    for line in re.findall(r"[^\n]*(?:[Ee]rror|[Tt]imestep too small)[^\n]*", text)[:5]:
-        print(f"model: {name}: {line.strip()[:300]}")
-    if result.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited with {result.returncode} (see {log})")
-    if re.search(r"[Tt]imestep too small|simulation\(s\) aborted|[Ee]rror:|Unable to open|mismatched XSPICE", text):
-        raise MeasureError(f"{name}: ngspice reported an error (see {log})")
-    print(f"model: {name} took {cpu:.1f} CPU s", flush=True)
-    return cpu, folder, text
+class Run:
+    """One ngspice run in its own folder under run_dir, started at once so that runs go side by side."""
+
+    def __init__(self, name, deck_path, drive_text, header, netlist, run_dir):
+        self.name = name
+        self.folder = os.path.join(run_dir, name)
+        os.makedirs(self.folder, exist_ok=True)
+        shutil.copy(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice",
+                                 ".spiceinit"), self.folder)
+        drive_name = os.path.basename(deck_path).replace("model_", "").replace(".sp", "_drive.inc")
+        with open(os.path.join(self.folder, drive_name), "w") as handle:
+            handle.write(drive_text)
+        path = os.path.join(self.folder, name + ".sp")
+        with open(path, "w") as handle:
+            handle.write(deck(deck_path, self.folder, header, netlist))
+        self.log = os.path.join(self.folder, name + ".log")
+        print(f"model: running {name} in ngspice", flush=True)
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", path], cwd=self.folder, stdout=handle,
+                                            stderr=subprocess.STDOUT, env=dict(os.environ, PDK="ihp-sg13g2"))
+        self.cpu = None
+
+    def finish(self):
+        """Wait for the run; its CPU seconds and its log's text, or MeasureError if ngspice failed."""
+        if self.cpu is None:
+            _, status, usage = os.wait4(self.process.pid, 0)
+            self.process.returncode = os.waitstatus_to_exitcode(status)
+            self.cpu = usage.ru_utime + usage.ru_stime
+        with open(self.log, errors="replace") as handle:
+            text = handle.read()
+        for line in re.findall(r"[^\n]*(?:[Ee]rror|[Tt]imestep too small)[^\n]*", text)[:5]:
+            print(f"model: {self.name}: {line.strip()[:300]}")
+        if self.process.returncode != 0:
+            raise MeasureError(f"{self.name}: ngspice exited with {self.process.returncode} (see {self.log})")
+        if re.search(r"[Tt]imestep too small|simulation\(s\) aborted|[Ee]rror:|Unable to open|mismatched XSPICE",
+                     text):
+            raise MeasureError(f"{self.name}: ngspice reported an error (see {self.log})")
+        print(f"model: {self.name} took {self.cpu:.1f} CPU s", flush=True)
+        return self.cpu, text
+
+    def stop(self):
+        """End this run's ngspice if it is still going, after another run has failed."""
+        if self.cpu is None:
+            if self.process.poll() is None:
+                self.process.kill()
+            try:
+                _, _, usage = os.wait4(self.process.pid, 0)
+                self.cpu = usage.ru_utime + usage.ru_stime
+            except ChildProcessError:
+                self.cpu = 0.0
+
+
+def finish_all(runs):
+    """Wait for runs started together; if one fails, end the others and pass its error on."""
+    try:
+        return [run.finish() for run in runs]
+    except MeasureError:
+        for run in runs:
+            run.stop()
+        raise
 
 
 def children_cpu():
-    """CPU seconds of every simulation and tool that the bench has run, failed ones included."""
+    """CPU seconds of every simulation and tool that the bench has run and waited for, failed ones included."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
 
@@ -167,6 +207,13 @@ def quiet_disagreement(macro, blocks):
         if abs(macro[name] - blocks[name]) > BIAS_TOLERANCE_V:
             reasons.append(f"{name} {macro[name]:.4f} V against {blocks[name]:.4f} V")
     return reasons
+
+
+def quiet_errors(macro, blocks):
+    """The quiescent figures of the macro against the blocks: the larger bias difference of VB2 and the bias
+    line in mV, and the bank current's difference in % of the blocks'."""
+    bias_mv = 1e3 * max(abs(macro[name] - blocks[name]) for name in ("vb2", "bline"))
+    return bias_mv, 100 * abs(macro["icc"] / blocks["icc"] - 1)
 
 
 def phase_deg(table, stop):
@@ -229,45 +276,58 @@ def main(argv=None):
     quiet_deck = os.path.join(HERE, "model_quiet.sp")
     check_deck = os.path.join(HERE, "model_check.sp")
     figures = {}
+    runs = []
     try:
-        # quiescent points of the macro and of the blocks, before any long run
-        seconds, folder, _ = simulate("quiet_macro", quiet_deck, staircase((), QUIET_MACRO_S, ()), header,
-                                      netlist, run_dir)
-        record = transmit.read_table(os.path.join(folder, "check.dat"))
+        # quiescent points of the macro and of the blocks, side by side, before any long run
+        runs = [Run("quiet_macro", quiet_deck, staircase((), QUIET_MACRO_S, ()), header, netlist, run_dir),
+                Run("quiet_table", table_deck, staircase((), TABLE_DRIVE_START_S, ()), header, netlist, run_dir)]
+        finish_all(runs)
+        record = transmit.read_table(os.path.join(runs[0].folder, "check.dat"))
         transmit.need(record, "cal_done", "vddl")
         if record["cal_done"][-1] < float(np.max(record["vddl"])) / 2:
             raise MeasureError("quiet_macro: CAL_DONE is low, so the calibration did not finish")
         macro = quiescent(record)
-        seconds, folder, _ = simulate("quiet_table", table_deck, staircase((), TABLE_DRIVE_START_S, ()), header,
-                                      netlist, run_dir)
-        blocks = quiescent(transmit.read_table(os.path.join(folder, "table.dat")))
+        blocks = quiescent(transmit.read_table(os.path.join(runs[1].folder, "table.dat")))
         for name, value in (("iq_macro_ma", 1e3 * macro["icc"]), ("iq_table_ma", 1e3 * blocks["icc"]),
                             ("vb2_macro_v", macro["vb2"]), ("vb2_table_v", blocks["vb2"]),
                             ("bline_macro_v", macro["bline"]), ("bline_table_v", blocks["bline"])):
-            print(f"{name} = {value:.6g}")
+            figures[name] = value
+        figures["quiet_bias_error_mv"], figures["quiet_iq_error_pct"] = quiet_errors(macro, blocks)
         reasons = quiet_disagreement(macro, blocks)
         if reasons:
-            raise MeasureError("the macro's quiescent point differs from that of the blocks behind the table, "
-                               "so the model does not describe it: " + "; ".join(reasons))
+            # A macro that the blocks do not describe fails its quiescent rows; the table and the check,
+            # which would cost the whole bench, are not run, so the model's rows have no figure.
+            print("model: the macro's quiescent point differs from that of the blocks behind the table, so the "
+                  "model does not describe it and no table or check is run: " + "; ".join(reasons))
+            return report(figures)
         if args.stop_after == "quiet":
-            raise SystemExit(report(figures))
+            return report(figures)
 
-        # tables from the RF path
-        seconds, folder, log = simulate("table", table_deck, staircase(TABLE_DRIVES_DBM, TABLE_DRIVE_START_S,
-                                                                      TABLE_PLATEAUS_S), header, netlist, run_dir)
-        figures["cpu_table_s"] = seconds
-        code = re.search(r"code = (\d+)", log)
-        if not code:
-            raise MeasureError("table: no code from the search")
-        figures["code_table"] = int(code.group(1))
-        rows, steps = table_rows(transmit.read_table(os.path.join(folder, "table.dat")))
+        # tables from the RF path, the weak staircase and each strong plateau side by side
+        runs = [Run(name, table_deck, staircase(drives, TABLE_DRIVE_START_S, plateaus), header, netlist, run_dir)
+                for name, drives, plateaus in TABLE_RUNS]
+        results = finish_all(runs)
+        rows, steps = [], []
+        for run, (seconds, log) in zip(runs, results):
+            figures[f"cpu_{run.name}_s"] = seconds
+            code = re.search(r"code = (\d+)", log)
+            if not code:
+                raise MeasureError(f"{run.name}: no code from the search")
+            figures[f"code_{run.name}"] = int(code.group(1))
+            run_rows, run_steps = table_rows(transmit.read_table(os.path.join(run.folder, "table.dat")))
+            rows += run_rows
+            steps += run_steps
+        codes = {figures[f"code_{run.name}"] for run in runs}
+        if len(codes) != 1:
+            raise MeasureError(f"the table's runs found different codes: {sorted(codes)}")
+        rows.sort(key=lambda row: row[0])
         for step in steps:
             figures[transmit.steps_name(step["pavs_dbm"])] = step["steps_per_period"]
         table_path = os.path.join(run_dir, "model_table.txt")
         write_table(table_path, rows, corner)
         print(f"model: wrote {table_path}")
         if args.stop_after == "table":
-            raise SystemExit(report(figures))
+            return report(figures)
 
         # model over the long drive sweep
         import sweep  # noqa: E402
@@ -282,23 +342,26 @@ def main(argv=None):
         figures["drive_from_table_db"] = min(abs(drive - row[0]) for row in rows)
         figures["pout_model_dbm"] = summary["pout_at_peak_dbm"]
         if args.stop_after == "sweep":
-            raise SystemExit(report(figures))
+            return report(figures)
 
         # whole macro as transistors at the model's peak-PAE drive
-        seconds, folder, log = simulate("check", check_deck, staircase((drive,), CHECK_DRIVE_START_S,
-                                                                       (CHECK_PLATEAU_S,)), header, netlist, run_dir)
+        runs = [Run("check", check_deck, staircase((drive,), CHECK_DRIVE_START_S, (CHECK_PLATEAU_S,)), header,
+                    netlist, run_dir)]
+        seconds, log = finish_all(runs)[0]
         figures["cpu_check_s"] = seconds
         code = re.search(r"code = (\d+)", log)
         if not code:
             raise MeasureError("check: no code from the search")
         figures["code_check"] = int(code.group(1))
-        step = check_figures(transmit.read_table(os.path.join(folder, "check.dat")))
+        step = check_figures(transmit.read_table(os.path.join(runs[0].folder, "check.dat")))
         figures["pout_transistor_dbm"] = step["pout_dbm"]
         figures["pae_transistor_pct"] = step["pae_pct"]
         figures["steps_per_period_check"] = step["steps_per_period"]
         figures["error_signed_db"] = figures["pout_model_dbm"] - step["pout_dbm"]
         figures["error_db"] = abs(figures["error_signed_db"])
     except (MeasureError, OSError, RuntimeError, ValueError) as error:
+        for run in runs:
+            run.stop()
         print(f"model: {error}", file=sys.stderr)
         print(f"model: {error}")
         print(f"cpu_s = {children_cpu():.6g}")

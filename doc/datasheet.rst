@@ -161,11 +161,12 @@ outside the table stops the simulation. You instantiate it with the table of you
    pa_model #(.TABLE("model_table.txt")) pa (.drive_dbm(drive), .pout_dbm(pout), .phase_deg(phase),
        .h2_dbc(h2), .h3_dbc(h3), .pin_dbm(pin), .pdc_mw(pdc), .pae_pct(pae));
 
-The model bench (``python3 benches/model.py``, run by signoff at each corner) writes the table from one
-transistor run of the RF path with its bias feed at −20, −6, +1, +4 and +8 dBm, each drive held until two
-windows 180 ns apart agree (the transmit benches' settled-envelope rule), with the drives of +2 dBm and more
-at the windows' fine step throughout. Before that it checks that the whole macro
-calibrates to the same quiescent point as the blocks behind the table. It then sweeps the model over 281
+The model bench (``python3 benches/model.py``, run by signoff at each corner) writes the table from
+transistor runs of the RF path with its bias feed at −20, −6, +1, +4 and +8 dBm, side by side: a staircase
+of the three weak drives, and each strong drive a single plateau from no drive at the windows' fine step
+throughout. Each drive is held until two windows 180 ns apart agree (the transmit benches'
+settled-envelope rule). Before that it checks that the whole macro calibrates to the same quiescent point
+as the blocks behind the table, and prints the differences (rows model_quiet_bias and model_quiet_iq). It then sweeps the model over 281
 drives from −20 to +8 dBm, runs the whole macro as transistors at the model's peak-PAE drive, and prints
 the difference of output power there.
 

@@ -308,9 +308,16 @@ marked **open**.
      - serious
      - Five table drives in place of six, and the quiescent comparison first, so that a macro that
        differs from its blocks costs under a minute. No cheaper table holds the settled-envelope rule at
-       +4 and +8 dBm.
-     - **Open.** CI at commit a0f6b42: 5730 to 6284 CPU s a corner (table 3462 to 4096 s, check 2012 to 2166 s,
-       quiescent runs about 150 s), five times the 20 minutes; listed under budget in the pending list.
+       +4 and +8 dBm. The bench now runs its transistor runs side by side in three stages (the two
+       quiescent runs; the weak staircase, +4 dBm and +8 dBm each a single plateau from no drive; the
+       check), and it is the first bench of the configuration (failure notes).
+     - CI at commit a0f6b42: 5730 to 6284 CPU s a corner (table 3462 to 4096 s, check 2012 to 2166 s,
+       quiescent runs about 150 s) as one chain. ``signoff sim ... model`` at the four corners, four at
+       once on eight cores: every run under 20 CPU minutes (quiescent 22 to 41 s, weak staircase 267 to
+       449 s, +4 dBm 534 to 618 s, +8 dBm 594 to 751 s, check 734 to 915 s), 2240 to 2790 CPU s a
+       corner, and 24 to 30 minutes a corner from start to end; every plateau settled and every row met
+       (tt with the earlier plateaus of 450 and 500 ns and a 500 ns check).
+       The bench's own sum stays over 20 CPU minutes; listed under budget in the pending list.
    * - N4
      - The fault aimed at the model (the Q2 bias fed from VDDL in the top level) moves no figure of the
        table, only the macro's.
@@ -320,8 +327,10 @@ marked **open**.
        and the slip shows there.
      - By hand at tt on a patched copy: the bench stopped at its quiescent comparison, VB2 1.099 V in the
        macro against 1.306 V in the blocks, after 52 CPU s. CI at commit a0f6b42: stopped at all four
-       corners, but a run that ends in an error is no catch for signoff, so the fault is **open** (failure
-       notes).
+       corners, but a run that ends in an error is no catch for signoff (failure notes). The comparison
+       now prints model.quiet_bias_error_mv and model.quiet_iq_error_pct, held by the project's rows
+       model_quiet_bias (10 mV) and model_quiet_iq (3 %), and the fault is aimed at model_quiet_bias: by
+       hand at tt on a patched copy, 207.4 mV, row missed, 68 CPU s.
    * - N5
      - The logic fault is caught only by 3 µs supply ramps, where the correct search settles to 0.242 LSB
        against 0.25.

@@ -353,5 +353,31 @@ at its quiescent comparison at all four corners in CI at commit a0f6b42 (VB2 0.9
 macro against 1.246 to 1.351 V in the blocks, about 100 CPU s a corner). The bench then exits with an
 error and prints no model.error_db, and signoff counts a run that gives no value as no catch, so the
 faults check failed. The comparison stays, since it keeps a macro that the model does not describe from
-costing a whole run. The fault is listed as open in the pending list until it is aimed at a figure that
-the bench prints.
+costing a whole run, and it is now a figure: the bench prints model.quiet_bias_error_mv (the larger of
+the VB2 and bias-line differences) and model.quiet_iq_error_pct, which the project's rows model_quiet_bias
+(10 mV) and model_quiet_iq (3 %) hold, and on a disagreement it prints them and ends without a table or a
+check, so that the model's rows have no figure. The fault is aimed at model_quiet_bias. By hand at tt on a
+patched copy (``signoff sim ... model --corner tt``): 207.4 mV, row missed, 68 CPU s.
+
+The model bench held the sign-off run's longest chain
+-----------------------------------------------------
+CI at commit cb20075 did not finish within its two hours. At commit a0f6b42 the model bench had taken 5730
+to 6284 CPU s a corner as one chain (quiescent runs, then a table run of five plateaus, then the check),
+it was the last bench in the configuration, and ``bash .ci/run`` took 148 minutes. The table deck at tt,
+run by hand for 6 µs with 40 ns at the fine step (ngspice's rusage and perf), spent 67 % of its time
+loading devices, 16 % factoring and 5 % solving (2795 equations, 17351 nonzeros, 2.6 iterations a
+timepoint, 17 % of timepoints rejected), and KLU in place of the default solver saved 5 to 8 % on the same
+run: the cost is the steps, about 130 a period over the strong plateaus. The bench now runs in three
+stages of runs side by side (the two quiescent runs; the weak staircase and each strong drive a single
+plateau of its own; the check), as the architecture's budget asks of the model's transistor runs, and it
+is first in the configuration.
+
+Strong plateaus from no drive ring longer
+-----------------------------------------
+With each strong table drive a single plateau from no drive, ``signoff sim ... model --corner slow_hot``
+found +4 dBm at 450 ns (idd +0.108 % between the windows) and +8 dBm at 500 ns (idd −0.147 %)
+unsettled, where the same drives after +1 and +4 dBm in one staircase had settled in 450 and 550 ns. The
+step from no drive is larger, and the envelope rings with the bias loop: read in 10-period windows every
+25 ns, idd swung +32 % to −14 % in the first 75 ns at +8 dBm and still 0.04 to 0.08 % between 350 and
+400 ns. The plateaus are now 500 ns at +4 dBm and 600 ns at +8 dBm and in the check, so that the early
+window starts 310 and 410 ns after the step.

@@ -224,7 +224,12 @@ def rows_table(spec, run, paths, path):
         # the benches with no process corner are filed under tt by signoff
         where = "no corner" if bench in NO_CORNER else entry["where"]
         worst = f"{entry['worst']}{unit}, {where}" if entry["worst"] else "-"
-        source = "model" if row["name"] == "am_pm" else SOURCES.get(bench, TRANSISTORS)
+        if row["name"] == "am_pm":
+            source = "model"
+        elif row["name"].startswith("model_quiet"):
+            source = "transistors, extracted core: the macro against the model's blocks"
+        else:
+            source = SOURCES.get(bench, TRANSISTORS)
         state = entry["status"].replace(" on the schematic", "")
         lines += [f"   * - {row['name']}", f"     - {row['about']}", f"     - {entry['limit']}{unit}",
                   f"     - {typical(spec, row['name'])}", f"     - {worst}", f"     - {source}", f"     - {state}"]

@@ -73,6 +73,35 @@ def test_quiescent_agreement():
     assert model.quiet_disagreement(dict(blocks, vb2=1.305), blocks) == []
 
 
+def test_quiescent_errors_known_answer():
+    blocks = {"icc": 5.5e-3, "vb2": 1.30, "bline": 0.90}
+    # the larger of the two bias differences, whichever of them it is and in either direction
+    assert model.quiet_errors(dict(blocks, vb2=1.25, bline=0.902), blocks) == pytest.approx((50.0, 0.0))
+    assert model.quiet_errors(dict(blocks, vb2=1.301, bline=0.87), blocks) == pytest.approx((30.0, 0.0))
+    assert model.quiet_errors(blocks, dict(blocks, bline=0.87)) == pytest.approx((30.0, 0.0))
+    # Iq in % of the blocks' own
+    assert model.quiet_errors(dict(blocks, icc=5.0e-3), blocks)[1] == pytest.approx(100 / 11)
+    assert model.quiet_errors(dict(blocks, icc=6.0e-3), blocks)[1] == pytest.approx(100 / 11)
+
+
+def test_quiescent_errors_need_every_figure():
+    blocks = {"icc": 5.5e-3, "vb2": 1.30, "bline": 0.90}
+    with pytest.raises(KeyError):
+        model.quiet_errors({"icc": 5.5e-3, "vb2": 1.30}, blocks)
+
+
+def test_table_runs_cover_the_drives_in_order():
+    drives = model.TABLE_DRIVES_DBM
+    assert list(drives) == sorted(drives)
+    assert drives[0] <= model.SWEEP_FROM_DBM and drives[-1] >= model.SWEEP_TO_DBM
+    for name, run_drives, plateaus in model.TABLE_RUNS:
+        assert len(run_drives) == len(plateaus)
+        # a plateau read at the fine step holds the settling and both windows
+        for drive, plateau in zip(run_drives, plateaus):
+            assert plateau >= 250e-9 + 180e-9 + 20 / F0 or drive < model.FINE_FROM_DBM
+    assert model.CHECK_PLATEAU_S >= max(p for _, d, ps in model.TABLE_RUNS for p in ps)
+
+
 def test_quiescent_means_the_last_window():
     time = np.linspace(0, 1e-6, 1001)
     ramp = np.where(time < 0.8e-6, 0.0, 1.0)
