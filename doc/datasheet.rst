@@ -10,7 +10,7 @@ search trims it once at power-up against your reference current.
 Every figure below names its source. "Transistors" means an ngspice run of the whole macro or of its RF
 path with the drawn core extracted (capacitance only) and the other blocks as schematics, "model" means the
 SystemVerilog real-number model, and the logic figures come from the RTL in Icarus and from the routed
-layout of the calibration logic. The figures are those of the CI sign-off run at commit a0f6b42 (``bash .ci/run`` on a clean clone).
+layout of the calibration logic. The figures are those of the CI sign-off run at commit 78afc69 (``bash .ci/run`` on a clean clone).
 
 Operation
 ---------
@@ -170,7 +170,7 @@ as the blocks behind the table, and prints the differences (rows model_quiet_bia
 drives from −20 to +8 dBm, runs the whole macro as transistors at the model's peak-PAE drive, and prints
 the difference of output power there.
 
-.. list-table:: The model against the macro as transistors (model bench, CI at commit a0f6b42)
+.. list-table:: The model against the macro as transistors (model bench, CI at commit 78afc69)
    :header-rows: 1
    :widths: 12 12 12 12 10 10 10 12 10
 
@@ -185,22 +185,22 @@ the difference of output power there.
      - CPU s
    * - tt
      - +4.0 (a row)
-     - 15.262
+     - 15.261
      - 15.260
-     - 0.002
+     - 0.001
      - 49.75
      - 49.70
      - 4.9
-     - 5822
+     - 2608
    * - slow_cold
      - +4.0 (a row)
      - 14.964
      - 14.962
      - 0.002
-     - 49.78
+     - 49.79
      - 49.77
      - 11.5
-     - 6284
+     - 2872
    * - slow_hot
      - +5.4 (1.4 dB from a row)
      - 14.159
@@ -209,20 +209,20 @@ the difference of output power there.
      - 44.66
      - 46.59
      - 9.5
-     - 5730
+     - 2556
    * - fast_hot
      - +8.0 (the last row)
      - 16.624
      - 16.623
-     - 0.001
+     - 0.000
      - 47.76
      - 47.72
      - 7.3
-     - 5770
+     - 2552
 
 The limits are 0.5 dB of error and 35° of AM-PM. Before its table, the bench found the macro, calibrated by
 its own logic, at the blocks' quiescent point within 0.02 % of Iq and 0.01 mV of VB2 and the bias line at
-every corner.
+every corner (rows model_quiet_iq and model_quiet_bias).
 
 The agreement is checked at one drive a corner. Where the peak-PAE drive lies on a row of the table, as it
 does at tt, slow_cold and fast_hot, the check compares the macro with the blocks behind that row, and the error between
@@ -239,7 +239,7 @@ Calibration logic
 ``logic/sar.sv`` goes through the stock OpenROAD flow for ihp-sg13g2 (``make flow``) at the 1 MHz clock,
 and is timed at the slow and fast corners, one at a time, with a 5 % derate on cells and nets.
 
-.. list-table:: Calibration logic through the flow (flow bench, CI at commit a0f6b42)
+.. list-table:: Calibration logic through the flow (flow bench, CI at commit 78afc69)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -259,5 +259,5 @@ and is timed at the slow and fast corners, one at a time, with a 5 % derate on c
      - 140 × 140 µm
      - 1800 µm² of cells placed, 19 % of the core; the stock power ring sets the size
    * - Flow time
-     - 81 s
+     - 76 s
      - Wall time of the whole flow, synthesis to timing, in that run

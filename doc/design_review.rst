@@ -282,7 +282,9 @@ marked **open**.
      - serious
      - The revised budget of C3 and the table of runs × CPU seconds in R8.
      - Cost met in an earlier CI (R8); **open** again in CI at commit a0f6b42, 12.4 CPU hours and 148
-       minutes with the model bench (N3); accuracy at half the step still **open** (L3).
+       minutes with the model bench (N3). CI at commit 78afc69: 5.20 CPU hours and 51 minutes, still
+       **open** by 4 % and one minute, and the model bench's run at a corner over 20 CPU minutes (N3);
+       accuracy at half the step still **open** (L3).
    * - N1
      - The model's table run stops at the default tolerance above +3 dBm, with the Q2 bias transistor's
        self-heating at NaN (tt, 0.95 ns after the fine step of the +3 dBm onset ended), so no model figure
@@ -298,11 +300,14 @@ marked **open**.
        at tt needed to settle (550 and 750 ns).
      - serious
      - The drive starts 9 µs into each run, 3.5 µs after the search's last code as in tx, with plateaus
-       of 250, 450, 450, 450 and 550 ns at −20, −6, +1, +4 and +8 dBm and 650 ns in the check; every
-       plateau is judged by the settled-envelope rule, and none that moved prints a figure.
-     - CI at commit a0f6b42: all 20 table plateaus and the four checks settled. Before the fine step
-       throughout, ``signoff sim ... model`` found +4 dBm at slow_cold (icc −0.109 %) and the check at slow_hot
-       (idd −0.21 %) unsettled (failure notes).
+       of 250, 450 and 450 ns at −20, −6 and +1 dBm in one staircase, and from no drive 500 ns at +4 dBm
+       and 600 ns at +8 dBm and in the check; every plateau is judged by the settled-envelope rule, and
+       none that moved prints a figure.
+     - CI at commit a0f6b42 (one staircase, 450 and 550 ns at +4 and +8 dBm, a 650 ns check): all 20
+       table plateaus and the four checks settled. Before the fine step throughout, ``signoff sim ...
+       model`` found +4 dBm at slow_cold (icc −0.109 %) and the check at slow_hot (idd −0.21 %)
+       unsettled; from no drive, +4 dBm at 450 ns and +8 dBm at 500 ns read unsettled at slow_hot
+       (failure notes). CI at commit 78afc69: all 20 table plateaus and the four checks settled.
    * - N3
      - The model bench takes about three times the 20 CPU minutes that a run may take in CI.
      - serious
@@ -317,7 +322,11 @@ marked **open**.
        449 s, +4 dBm 534 to 618 s, +8 dBm 594 to 751 s, check 734 to 915 s), 2240 to 2790 CPU s a
        corner, and 24 to 30 minutes a corner from start to end; every plateau settled and every row met
        (tt with the earlier plateaus of 450 and 500 ns and a 500 ns check).
-       The bench's own sum stays over 20 CPU minutes; listed under budget in the pending list.
+       CI at commit 78afc69: 2552 to 2872 CPU s a corner in six simulations of 29 to 880 s, about 37
+       minutes a corner from start to end, every plateau settled and every row met. The strong rows from
+       no drive agree with the staircase rows of CI at commit a0f6b42 within 0.0012 dB of Pout, 0.013° of
+       phase and 0.04 % of DC power. The bench's run at a corner stays over 20 CPU minutes; **open**,
+       listed under budget in the pending list.
    * - N4
      - The fault aimed at the model (the Q2 bias fed from VDDL in the top level) moves no figure of the
        table, only the macro's.

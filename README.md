@@ -64,7 +64,7 @@ The picture is drawn by `make layout-picture`.
 
 ## Results
 
-The figures are from CI's sign-off run at commit a0f6b42 (`bash .ci/run` on a clean clone, `signoff run
+The figures are from CI's sign-off run at commit 78afc69 (`bash .ci/run` on a clean clone, `signoff run
 signoff/mekra_trap.toml`), with the drawn core extracted (capacitance only) and the other blocks as
 schematics. "Typical" is tt at 2.0 V and 27 °C; the worst is over tt, slow_cold (ss, 1.8 V, −40 °C),
 slow_hot (ss, 1.8 V, 85 °C) and fast_hot (ff, 2.2 V, 85 °C), at the row's own temperatures and supplies
@@ -89,30 +89,31 @@ datasheet includes).
 | cal_cycles | Clock cycles from enable to a final DAC code | at most 12 cycles | 11 | 11 cycles, tt | transistors, extracted core | met |
 | cal_settle | Largest change of the comparator input difference over the last quarter of any calibration cycle | at most 0.25 LSB | 0.01531 | 0.015313 LSB, tt | transistors, extracted core | met |
 | pq | Quiescent supply power at 2.0 V, typical | at most 28 mW | 17.37 | 17.374 mW, tt | transistors, extracted core | met |
-| model_agreement | Model against transistors, output power at the peak-PAE drive | at most 0.5 dB | 0.001617 | 0.27405 dB, slow_hot | model against transistors | met |
+| model_agreement | Model against transistors, output power at the peak-PAE drive | at most 0.5 dB | 0.001466 | 0.27437 dB, slow_hot | model against transistors | met |
 | logic_bench | Failures of the self-checking calibration-logic bench | at most 0 | 0 | 0, no corner | RTL in Icarus | met |
 | logic_reset | Unknown outputs after reset in Icarus | at most 0 | 0 | 0, no corner | RTL in Icarus | met |
 | flow_violations | Routing violations of the calibration logic in the stock flow | at most 0 | 0 | 0, no corner | routed layout, OpenSTA | met |
 | slack_slow | Worst setup or hold slack at the slow corner with a 5 percent derate | at least 0 ns | 0.3464 | 0.3464 ns, no corner | routed layout, OpenSTA | met |
 | slack_fast | Worst setup or hold slack at the fast corner with a 5 percent derate | at least 0 ns | 0.1155 | 0.1155 ns, no corner | routed layout, OpenSTA | met |
 | pae_peak_typical | Peak PAE at typical, extracted | at least 25 % | 45.13 | 45.129 %, tt | transistors, extracted core | met (stretch) |
-| am_pm | AM-PM over the drive sweep, on the model | at most 35 deg | 4.92 | 11.501 deg, slow_cold | model | met (stretch) |
+| am_pm | AM-PM over the drive sweep, on the model | at most 35 deg | 4.932 | 11.499 deg, slow_cold | model | met (stretch) |
+| model_quiet_bias | Quiescent VB2 and bias line of the calibrated macro against the blocks behind the model's table, the larger difference | at most 10 mV | 0.001011 | 0.0036728 mV, slow_cold | transistors, extracted core: the macro against the model's blocks | met |
+| model_quiet_iq | Quiescent bank current of the calibrated macro against the blocks behind the model's table | at most 3 % | 0.003548 | 0.016075 %, slow_cold | transistors, extracted core: the macro against the model's blocks | met |
 | iq_powerup | Quiescent collector current after the power-up calibration, every corner | at least 5.06, at most 5.94 mA | 5.509 | 5.5184 mA, fast_hot | transistors, extracted core | met |
 | iq_trim_mean | Mean quiescent collector current after trim, over mismatch (printed) | no limit mA | - | 5.5222 mA, slow_cold, mean of 16 samples | transistors, extracted core | measured (stretch) |
 | iq_trim_sigma | Standard deviation of the quiescent collector current after trim, over mismatch (printed) | no limit mA | - | 0.18834 mA, slow_cold, sigma of 16 samples | transistors, extracted core | measured (stretch) |
 
-That run ended SIGNOFF FAIL, for two reasons: its copy of the pending list still held the rows
-model_agreement, flow_violations, slack_slow and slack_fast, which all passed, and the circuit fault aimed
-at the model was not counted as caught, since the model bench stops at its quiescent comparison with an
-error rather than a figure. The first is mended in the pending list; the second is listed there as open.
-vcb_q2 stays open (three attempts in `doc/design_review.rst`). In that run the benches' cpu_s summed to 12.4
-CPU hours and `bash .ci/run` took 148 minutes on eight cores, against the architecture's 5 hours and 50
-minutes: the model bench took 5730 to 6284 CPU s a corner, stress 2222 to 2770 s, tx 1364 to 2269 s,
-powerup 676 to 1175 s, trim 81 to 146 s a run over 20 runs, sparam and loop 80 to 96 s a run, idle 88 s and
-the flow 83 s. The model's error at its peak-PAE drive was 0.002 dB at tt, 0.002 dB at slow_cold, 0.274 dB
-at slow_hot (the one corner whose drive fell between rows of its table) and 0.001 dB at fast_hot; the flow
-routed with no violation, with worst slacks of 0.346 ns (slow) and 0.116 ns (fast), both on hold paths.
-The datasheet is `doc/datasheet.rst`, and the design review's figures are in `doc/design_review.rst`.
+That run ended SIGNOFF OPEN: every row passed but vcb_q2, which the pending list holds (three attempts in
+`doc/design_review.rst`), and all four planted faults were caught (three in `signoff/mekra_trap.toml`, one
+in `signoff/mekra_trap_core.toml`). The benches' cpu_s summed to 5.20 CPU hours and `bash .ci/run` took 51
+minutes on eight cores, against the architecture's 5 hours and 50 minutes: the model bench took 2552 to
+2872 CPU s a corner in six runs of 29 to 880 s (about 37 minutes a corner from start to end, its runs side
+by side), stress 891 to 1158 s, tx 462 to 888 s, powerup 229 to 396 s, trim 34 to 54 s a run over 20 runs,
+sparam and loop 33 to 40 s a run, idle 40 s and the flow 45 s. The model's error at its peak-PAE drive was
+0.0015 dB at tt, 0.0018 dB at slow_cold, 0.274 dB at slow_hot (the one corner whose drive fell between rows
+of its table) and 0.0003 dB at fast_hot; the flow routed with no violation, with worst slacks of 0.346 ns
+(slow) and 0.116 ns (fast), both on hold paths. The datasheet is `doc/datasheet.rst`, and the design
+review's figures are in `doc/design_review.rst`.
 
 ## Running it
 
