@@ -133,6 +133,6 @@ make test
 
 The whole sign-off run, both configurations in `signoff/`, is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, the tx deck held to 3 µs of drive, and the tx and stress decks at half the step, each of which takes about half an hour of one core); `make review-stress-quarter`, outside `make review`, runs stress at a quarter of the step, which needs over two hours of one core. `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
 
-`make flow` takes the calibration logic through the stock OpenROAD flow and prints its routing violations and its worst slack at the slow and fast corners. `make model` runs the model bench at the typical corner: the model's table, its 281-point drive sweep and the whole macro at the model's peak-PAE drive, about 95 minutes of one core. `make plots RUN="..."` draws the datasheet's plots and its table of rows from the last `make signoff` (install `doc/requirements.txt` first); RUN names that run in each plot.
+`make flow` takes the calibration logic through the stock OpenROAD flow and prints its routing violations and its worst slack at the slow and fast corners. `make model` runs the model bench at the typical corner: the model's table, its 281-point drive sweep and the whole macro at the model's peak-PAE drive, about 44 CPU minutes in six ngspice runs, up to three at a time (24 minutes from start to end at tt with other runs on the machine). `make plots RUN="..."` draws the datasheet's plots and its table of rows from the last `make signoff` (install `doc/requirements.txt` first); RUN names that run in each plot.
 
 The datasheet is `doc/datasheet.rst`.
