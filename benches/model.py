@@ -8,6 +8,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -260,7 +261,13 @@ def check_figures(table):
     return steps[0]
 
 
+def ended(signum, _frame):
+    """A time-out's SIGTERM ends the bench through its error path, which ends the runs it started."""
+    raise MeasureError(f"the bench was ended by signal {signum}")
+
+
 def main(argv=None):
+    signal.signal(signal.SIGTERM, ended)
     parser = argparse.ArgumentParser(description="Model tables, drive sweep and whole-macro check")
     parser.add_argument("--stop-after", choices=("quiet", "table", "sweep"), help="end early while designing")
     args = parser.parse_args(argv)

@@ -315,7 +315,7 @@ marked **open**.
        differs from its blocks costs under a minute. No cheaper table holds the settled-envelope rule at
        +4 and +8 dBm. The bench now runs its transistor runs side by side in three stages (the two
        quiescent runs; the weak staircase, +4 dBm and +8 dBm each a single plateau from no drive; the
-       check), and it is the first bench of the configuration (failure notes).
+       check) (failure notes).
      - CI at commit a0f6b42: 5730 to 6284 CPU s a corner (table 3462 to 4096 s, check 2012 to 2166 s,
        quiescent runs about 150 s) as one chain. ``signoff sim ... model`` at the four corners, four at
        once on eight cores: every run under 20 CPU minutes (quiescent 22 to 41 s, weak staircase 267 to

@@ -369,8 +369,9 @@ loading devices, 16 % factoring and 5 % solving (2795 equations, 17351 nonzeros,
 timepoint, 17 % of timepoints rejected), and KLU in place of the default solver saved 5 to 8 % on the same
 run: the cost is the steps, about 130 a period over the strong plateaus. The bench now runs in three
 stages of runs side by side (the two quiescent runs; the weak staircase and each strong drive a single
-plateau of its own; the check), as the architecture's budget asks of the model's transistor runs, and it
-is first in the configuration.
+plateau of its own; the check), as the architecture's budget asks of the model's transistor runs. Its place
+in the configuration does not move it: in CI at commit 78afc69 signoff started the benches in the order of
+the rows that read them, and the model bench about 15 minutes into the run, after idle.
 
 Strong plateaus from no drive ring longer
 -----------------------------------------
