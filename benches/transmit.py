@@ -271,6 +271,9 @@ def measure_tx(table, loop_tau):
         figures[steps_name(step["pavs_dbm"]) + "_window"] = step["window_steps_per_period"]
     if "q1c" in table:
         figures["q1_vce_min_v"] = min(window_extreme(table, "q1c", step["stop"], largest=False) for step in steps)
+    if "vb2" in table and "col" in table:
+        table["vbc_q2"] = table["vb2"] - table["col"]
+        figures["vbc_q2_fwd_max_v"] = max(window_extreme(table, "vbc_q2", step["stop"]) for step in steps)
     if quiescent:
         for name in ("bline", "vb2"):
             if name in quiescent:

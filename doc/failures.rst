@@ -382,3 +382,52 @@ step from no drive is larger, and the envelope rings with the bias loop: read in
 25 ns, idd swung +32 % to −14 % in the first 75 ns at +8 dBm and still 0.04 to 0.08 % between 350 and
 400 ns. The plateaus are now 500 ns at +4 dBm and 600 ns at +8 dBm and in the check, so that the early
 window starts 310 and 410 ns after the step.
+
+Matched input network stopped at the drive onset
+------------------------------------------------
+An input network that hands the bank half of the drive was designed against sparam on the extracted core: a
+1.1 pF cap_cmim from RFIN to ground, an off-chip 4.1 nH coil and a 10 Ω rppd in series into the RF bus, and
+at RFIN a 50 Ω rppd in series with an f0 tank of an off-chip 4.5 nH coil and 0.95 pF, with the output trap's
+rsil raised from 1.8 to 2.8 Ω. The bank reads about 15 to 20 − j37 to −j40 Ω at f0. A lossless L match
+alone gave μ at f0 of 1.066 at fast_hot and −40 °C, since the load-side μ sees no lossless network at port
+1, so the 10 Ω series resistor buys μ at f0 with about a third of the drive; rsil there lost the bank share
+at 85 °C (0.478), rppd held it. ``signoff sim ... sparam`` at the five corners and both temperatures read S11
+−16.6 to −31.0 dB, S21 16.97 to 21.54 dB, a bank share of 0.513 to 0.618, μ_min 1.118 to 1.167 and μ at f0
+1.126 to 1.194. ``signoff sim ... powerup --corner slow_hot_fast_passives`` calibrated and read Pout
++14.87 dBm at 0 dBm of drive (H2 −66.5, H3 −47.1 dBc), but idd still moved 0.64 % between its windows, so
+no figure was printed. tx with drive steps of −16, 0 and +2 dBm stopped with too small a timestep in the
+first Q2 bias's V_BE multiplier transistor at the −16 to 0 dBm onset at tt, slow_hot, fast_hot and
+slow_hot_fast_passives; a 20 ns drive edge and a step at −8 dBm both stopped the same way. At slow_cold it
+ran through (1135 CPU s) but the 0 and +2 dBm steps ended unsettled (idd −2.8 % and +27 %), with Pout
++15.40 dBm at 0 dBm and H3 −42.1 dBc there, 8 dB into compression. With 17 to 21.5 dB of gain the drive
+steps must bracket +8 dBm of output closely, or the harmonics are read in deep compression. The network is
+held back until the Q2 bias lets a transient run through its drive steps.
+
+Regulated Q2 bias draws ten times the base current
+--------------------------------------------------
+A regulated Q2 bias was tried with the matched input and 20 pF of VB2 bypass in the schematic core: a wide
+PMOS pass device (800 µm, 2 mA standing into a 0.7 kΩ load) under an NMOS-pair error amplifier, referenced
+to one V_BE of a 40 µA npn13G2 diode under 16.8 kΩ of rppd, fed 10 µA from the bias block, with 8 pF across
+the pass device and 9 to 30 pF at VB2. idle read pq 19.21 mW at tt. stress (2.2 V, 85 °C) stopped at the
+drive onset at tt and fast_hot in every version, first in the reference diode, then, with its self-heating
+off, in the core's replica transistor: VB2 fell from 1.40 to 1.05 V within 3 ns of the onset, faster than
+the loop could answer. At slow_hot one version ran through but ended unsettled, and its record read Q2's
+base current 11.6 mA, V_CB 3.20 V, the 4f0 to 7f0 sum at 0.61 of f0 and Q1's least V_CE 0.28 V, with the
+collector at 0.32 V and Q2's base-collector junction about 1.1 V forward. With half of +6 dBm in the bank the
+stage is about 14 dB into compression, and a stiff VB2 lets Q2's base-collector junction clamp the trough
+with a large current whose edges ring at 4f0 to 7f0. A stiff VB2 is no remedy for V_CB on its own: the
+clamp current must be limited at its cause, or the trough held off VB2, before a regulated bias can hold
+VB2. The sparam operating point was also lost at fast_hot and 85 °C with the 30 pF version.
+
+Drawn VB2 bypass with the first Q2 feed
+---------------------------------------
+A 20 pF VB2 bypass was drawn in the core, one 0.63 pF cap_cmim above each Q2 finger fed by Metal3 under the
+collector bus (core 732.65 × 114.80 µm, DRC and LVS clean, sense ratio 0.24892). Its first drawing put the
+feed under the edge of the bus, which took col to vb2 from 14 to 68 fF; raised by 2.8 µm it read 40 fF. With
+the first input network and the first Q2 feed (580 Ω and a V_BE multiplier), ``signoff sim ... stress``
+(2.2 V, 85 °C, extracted core) read V_CB 3.40 V at tt and 3.25 V at slow_hot, against 3.18 and 3.07 V
+without the bypass, with VB2 172 to 181 mV down under drive, the 4f0 to 7f0 sum 23 to 30 % of f0 and Q2's
+base current 1.47 to 1.63 mA; tx at tt stopped in the multiplier transistor. At fast_hot, slow_cold,
+slow_hot and slow_hot_fast_passives tx read Pout 9.01, 13.26, 9.36 and 6.71 dBm at 0 dBm of drive. A base
+held stiff at f0 with a soft DC feed only deepens the DC sag, so the bypass waits for a Q2 bias that sources
+the base current.

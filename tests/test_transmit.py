@@ -204,3 +204,12 @@ def test_powerup_refuses_a_stuck_search():
 def test_powerup_refuses_an_unfinished_calibration():
     with pytest.raises(transmit.MeasureError, match="CAL_DONE"):
         transmit.measure_powerup(powerup_record(done=False), 50e-9, 5.06, 5.94)
+
+
+def test_tx_largest_forward_base_collector_voltage():
+    table = drive_record([-6.0, -3.0, 0.0, 2.0])
+    phase = 2 * np.pi * F0 * table["time"]
+    swing = np.where(table["amp"] > 0.7, 1.6, 0.8)
+    table["col"] = 2.0 + swing * np.sin(phase)
+    figures = transmit.measure_tx(table, 50e-9)
+    assert figures["vbc_q2_fwd_max_v"] == pytest.approx(1.25 - (2.0 - 1.6), abs=2e-3)
