@@ -4,7 +4,8 @@ Design review
 The plan was reviewed by reading, against the specification, before any circuit existed (findings R1 to
 R13), and a second reading added two cases (S1 and S2). The first circuit was then reviewed as netlists and
 waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The plan of the model bench,
-the calibration logic's start-up order and its flow had one more reading too (N1 to N8). The table keeps
+the calibration logic's start-up order and its flow had one more reading too (N1 to N8). The second landing was reviewed as netlists, tables and runs at crossings of the ranges (P1 to P6), and its
+revised plan by one more reading (Q1 to Q3). The table keeps
 every finding with its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
 "CI" are the sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make
 review-*`` are the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs
@@ -369,3 +370,62 @@ marked **open**.
      - CI at commit a0f6b42: drive_from_table_db 0 at tt, slow_cold and fast_hot, 1.4 dB at slow_hot, where
        error_db is 0.274 dB (the model low); the others 0.0006 to 0.0018 dB.
 
+   * - P1
+     - The 55 Ω termination across RFIN takes at least four fifths of the drive; S21 at f0 is 4.1 dB hot,
+       and at 0 dBm the stage sits on the steep part of its AM-AM curve.
+     - serious
+     - An input match that hands the bank half of the drive, with a resistive damper at RFIN away from f0
+       and 10 Ω of rppd in series for μ at f0. **Open**: designed, not landed.
+     - ``signoff sim ... sparam`` at the five corners and both temperatures (extracted core): S21 16.97 to
+       21.54 dB, S11 −16.6 dB or less, bank share 0.513 to 0.618, μ_min 1.118 or more. No tx run with it has
+       yet run through its drive steps (doc/failures.rst).
+   * - P2
+     - At slow bipolars with bcs passives, 1.8 V and 85 °C, powerup reads 6.31 dBm.
+     - serious
+     - The fifth corner, slow_hot_fast_passives, is in the limits; the match of P1. **Open**.
+     - ``signoff sim ... tx --corner slow_hot_fast_passives`` with the first input network: 6.71 dBm at 0 dBm
+       of drive. With the match of P1, powerup there read 14.87 dBm but did not settle. The rows function and
+       pout stand in signoff/pending.
+   * - P3
+     - The 190 Ω Q2 feed met V_CB but cost output power and the operating point; the V_BE multiplier turns
+       off as VB2 sags, and transients stop in it.
+     - serious
+     - A Q2 bias that sources the rectified base current with VB2 held stiff, and a bypass at the bank.
+       **Open**.
+     - A regulated Q2 bias with 20 pF at the bank (schematic core): stress stopped at the onset at tt and
+       fast_hot; at slow_hot Q2's base drew 11.6 mA and V_CB read 3.20 V. The drawn 20 pF with the first feed:
+       stress 3.40 V at tt and 3.25 V at slow_hot. Both in doc/failures.rst.
+   * - Q1
+     - +10 dBm at 1.8 V is past the knee, and a 3 dB spread cannot hold.
+     - serious
+     - +9 dBm at every corner within 4 dB. **Open**, with P1.
+     - With the match of P1 the knee was not the limit: slow_cold 15.40 dBm (tx, unsettled) and
+       slow_hot_fast_passives 14.87 dBm (powerup, unsettled) at 0 dBm of drive.
+   * - Q2
+     - A partly bypassed Q2 base with the gain of P1 takes μ at f0 under 1.05.
+     - serious
+     - VB2 held stiff at f0; V_CB set by VB2's DC. **Open**, with P3.
+     - With the match of P1 and the base held by the first network (9 pF), sparam read μ at f0 1.126 to
+       1.194 and \|S12\| −44.4 to −47.2 dB at f0.
+   * - P4
+     - The model's agreement is read on its own table at three corners of four; between rows it is 0.26 to
+       0.51 dB from tx.
+     - serious
+     - Table drives dense where the curve bends, and a row of the project's own between rows. **Open**.
+     - None yet.
+   * - P5
+     - The model bench runs three ngspice processes inside one signoff worker; CI took 5.20 CPU hours and
+       51 minutes.
+     - serious
+     - 45 minutes, 4.4 CPU hours, one ngspice at a time in the model bench. **Open**.
+     - The budget row in signoff/pending.
+   * - P6
+     - benches/review/run.py copies the corner table and has four corners where the limits have five.
+     - minor
+     - The review decks as benches of a second configuration that includes the limits file. **Open**.
+     - None yet.
+   * - Q3
+     - 45 minutes and 5 CPU hours cannot both hold.
+     - serious
+     - 4.4 CPU hours and 25 CPU minutes a corner for the model bench. **Open**, with P5.
+     - None yet.
