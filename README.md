@@ -115,6 +115,14 @@ of its table) and 0.0003 dB at fast_hot; the flow routed with no violation, with
 (slow) and 0.116 ns (fast), both on hold paths. The datasheet is `doc/datasheet.rst`, and the design
 review's figures are in `doc/design_review.rst`.
 
+The limits now also hold a fifth corner, slow_hot_fast_passives (ss, bipolars wcs, resistors and
+capacitors bcs, 1.8 V, 85 °C), which the table above does not cover. In CI's run at commit 24700af (63
+minutes on eight cores, the benches' cpu_s summing to 6.35 CPU hours) every row held there but function
+(6.31 dBm) and pout (6.32 dBm), which stand in `signoff/pending` with vcb_q2. The other rows read there:
+PAE peak 22.06 %, H2 −56.73 dBc, H3 −63.32 dBc, μ 1.089 (−40 °C) and 1.117 (85 °C), loop phase margin
+61.4° and 58.9°, 11 calibration cycles, settle 0.0079 LSB and Iq after power-up 5.461 mA. The matched
+input network and the stiff Q2 bias that are to lift it are described in `doc/failures.rst`.
+
 ## Running it
 
 You need the sign-off command `signoff`, KLayout's Python module, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`) with its Yosys and OpenROAD, GNU make and Python 3 with NumPy and pytest; the datasheet's plots also need Matplotlib. `signoff` is the project's sign-off: only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list in `signoff/pending`.
