@@ -400,8 +400,12 @@ first Q2 bias's V_BE multiplier transistor at the −16 to 0 dBm onset at tt, sl
 slow_hot_fast_passives; a 20 ns drive edge and a step at −8 dBm both stopped the same way. At slow_cold it
 ran through (1135 CPU s) but the 0 and +2 dBm steps ended unsettled (idd −2.8 % and +27 %), with Pout
 +15.40 dBm at 0 dBm and H3 −42.1 dBc there, 8 dB into compression. With 17 to 21.5 dB of gain the drive
-steps must bracket +8 dBm of output closely, or the harmonics are read in deep compression. The network is
-held back until the Q2 bias lets a transient run through its drive steps.
+steps must bracket +8 dBm of output closely, or the harmonics are read in deep compression. With the network joined to the
+regulated Q2 bias below (its 2 mA, 8 pF version) and steps of −17, −12, −7 and 0 dBm, tx stopped at 10.0 µs
+(the −12 dBm onset) at fast_hot and slow_hot_fast_passives, and stress at fast_hot (2.2 V, 85 °C) at
+9.15 µs, each with too small a timestep in a sense sliver, whose cascode follows VB2 down; tx at slow_cold
+ran through but one step ended unsettled. The network is held back until the Q2 bias lets a transient
+run through its drive steps.
 
 Regulated Q2 bias draws ten times the base current
 --------------------------------------------------

@@ -116,7 +116,7 @@ of its table) and 0.0003 dB at fast_hot; the flow routed with no violation, with
 review's figures are in `doc/design_review.rst`.
 
 The limits now also hold a fifth corner, slow_hot_fast_passives (ss, bipolars wcs, resistors and
-capacitors bcs, 1.8 V, 85 °C), which the table above does not cover. In CI's run at commit 24700af (63
+capacitors bcs, 1.8 V, 85 °C), which the table above does not cover. In CI's run at commit 24700af (extracted core, 63
 minutes on eight cores, the benches' cpu_s summing to 6.35 CPU hours) every row held there but function
 (6.31 dBm) and pout (6.32 dBm), which stand in `signoff/pending` with vcb_q2. The other rows read there:
 PAE peak 22.06 %, H2 −56.73 dBc, H3 −63.32 dBc, μ 1.089 (−40 °C) and 1.117 (85 °C), loop phase margin
