@@ -67,10 +67,21 @@ wrdata mu.dat mu_real
 sp lin 1 2.44g 2.44g
 let s11_db = db(s_1_1)
 let s21_db = db(s_2_1)
+let s12_db = db(s_1_2)
 let s22_db = db(s_2_2)
+let delta_f0 = s_1_1*s_2_2 - s_1_2*s_2_1
+let s11_conj_f0 = real(s_1_1) - j(imag(s_1_1))
+let mu_f0 = real((1 - mag(s_1_1)^2)/(mag(s_2_2 - delta_f0*s11_conj_f0) + mag(s_1_2*s_2_1)))
 echo "s11_db = $&s11_db"
 echo "s21_db = $&s21_db"
+echo "s12_db = $&s12_db"
 echo "s22_db = $&s22_db"
+echo "mu_f0 = $&mu_f0"
+.endc
+
+.include $ROOT/benches/bank_share.inc
+
+.control
 shell sh $ROOT/benches/cpu_time.sh
 .endc
 .end

@@ -25,7 +25,7 @@ xccdamp cd1 vcc cap_cmim w=21.55u l=21.55u ; 0.7 pF, about 16 ohm at 6f0
 * output trap
 xlout rfout o1 coil l=2.0n                 ; output trap coil as specified
 xcout o1 o2 cap_cmim w=18.78u l=18.78u     ; 0.532 pF, trap at 2f0
-xrout o2 vss vss rsil w=10u l=1.3u b=0     ; 1.8 ohm keeps RFOUT off a near-short at the trap resonance
+xrout o2 vss vss rsil w=10u l=2.7u b=0     ; 2.8 ohm keeps RFOUT off a near-short at the trap resonance, with mu 1.10 or more
 
 * damper
 xrdamp rfout d1 vss rppd w=4u l=1.27u b=0  ; 100 ohm loads RFOUT away from f0
