@@ -27,7 +27,7 @@ marked **open**.
      - The output trap's coil and capacitor resistance alone sit at RFOUT at the trap resonance, so
        :math:`|S_{22}| \ge 0.968` and μ ≤ 1.033 at every corner.
      - fatal
-     - 1.8 Ω of rsil in series with the output trap; L2 and Cb carry the rest of the H2 rejection.
+     - 1.8 Ω of rsil in series with the output trap (2.8 Ω since the second landing, for μ of 1.10 or more); L2 and Cb carry the rest of the H2 rejection.
      - ``make network``: least 1/\|S22\| 1.109 at 5.01 GHz (cap typ), 1.109 at 4.79 GHz (wcs), 1.109 at
        5.29 GHz (bcs), so the ceiling on μ is above 1.05. ``signoff sim ... sparam --corner tt``: μ_min 1.093 at
        5.01 GHz (−40 °C) and 1.123 (85 °C). CI: row mu at every corner and both temperatures, 1.089 (fast_hot, −40 °C) to 1.129, the least always
@@ -374,39 +374,43 @@ marked **open**.
      - The 55 Ω termination across RFIN takes at least four fifths of the drive; S21 at f0 is 4.1 dB hot,
        and at 0 dBm the stage sits on the steep part of its AM-AM curve.
      - serious
-     - An input match that hands the bank half of the drive, with a resistive damper at RFIN away from f0
-       and 10 Ω of rppd in series for μ at f0. **Open**: designed, not landed.
-     - ``signoff sim ... sparam`` at the five corners and both temperatures (extracted core): S21 16.97 to
-       21.54 dB, S11 −16.6 dB or less, bank share 0.513 to 0.618, μ_min 1.118 or more. No tx run with it has
-       yet run through its drive steps (doc/failures.rst).
+     - An input match into the bank, damped resistively at RFIN away from f0. **Open**: designed in six
+       versions, none landed, because the drive that meets the fifth corner raises V_CB (P3).
+     - sparam now prints the bank share: 0.029 to 0.044 with the first network, so the termination takes
+       more than four fifths. ``signoff sim ... sparam`` at five corners and both temperatures (extracted
+       core): half the drive in the bank gives S21 16.97 to 21.54 dB; 100 Ω in series gives 9.99 to 15.6 dB
+       and a share of 0.10 to 0.155, with S11 −22.4 dB or less. Both in doc/failures.rst.
    * - P2
      - At slow bipolars with bcs passives, 1.8 V and 85 °C, powerup reads 6.31 dBm.
      - serious
      - The fifth corner, slow_hot_fast_passives, is in the limits; the match of P1. **Open**.
-     - ``signoff sim ... tx --corner slow_hot_fast_passives`` with the first input network: 6.71 dBm at 0 dBm
-       of drive. With the match of P1, powerup there read 14.87 dBm but did not settle. The rows function and
-       pout stand in signoff/pending.
+     - With 220 Ω in series into the bank, ``signoff sim`` at slow_hot_fast_passives read 11.08 dBm in
+       powerup and 11.19 dBm in tx (settled), and tx read 13.63 dBm at slow_cold. The rows function and
+       pout stand in signoff/pending, since that network raised V_CB (P3).
    * - P3
      - The 190 Ω Q2 feed met V_CB but cost output power and the operating point; the V_BE multiplier turns
        off as VB2 sags, and transients stop in it.
      - serious
      - A Q2 bias that sources the rectified base current with VB2 held stiff, and a bypass at the bank.
-       **Open**.
+       **Open**: a stiff VB2 has not yet been shown to lower V_CB with more drive.
      - A regulated Q2 bias with 20 pF at the bank (schematic core): stress stopped at the onset at tt and
-       fast_hot; at slow_hot Q2's base drew 11.6 mA and V_CB read 3.20 V. The drawn 20 pF with the first feed:
-       stress 3.40 V at tt and 3.25 V at slow_hot. Both in doc/failures.rst.
+       fast_hot, and at slow_hot Q2's base drew 11.6 mA with V_CB 3.20 V. With 100 Ω in series at the input,
+       stress at fast_hot read V_CB 4.08 V, the collector 0.05 to 5.29 V and VB2 160 mV down; stiffer
+       multiplier feeds stopped at the onset. All in doc/failures.rst.
    * - Q1
      - +10 dBm at 1.8 V is past the knee, and a 3 dB spread cannot hold.
      - serious
      - +9 dBm at every corner within 4 dB. **Open**, with P1.
-     - With the match of P1 the knee was not the limit: slow_cold 15.40 dBm (tx, unsettled) and
-       slow_hot_fast_passives 14.87 dBm (powerup, unsettled) at 0 dBm of drive.
+     - The knee is not the limit: with 220 Ω in series, tx read 11.19 dBm at slow_hot_fast_passives and
+       13.63 dBm at slow_cold at 0 dBm of drive (2.4 dB apart), and 100 Ω read 13.87 dBm at
+       slow_hot_fast_passives.
    * - Q2
      - A partly bypassed Q2 base with the gain of P1 takes μ at f0 under 1.05.
      - serious
      - VB2 held stiff at f0; V_CB set by VB2's DC. **Open**, with P3.
-     - With the match of P1 and the base held by the first network (9 pF), sparam read μ at f0 1.126 to
-       1.194 and \|S12\| −44.4 to −47.2 dB at f0.
+     - sparam now prints \|S12\| and μ at f0. With the base held by the first network (9 pF), μ at f0
+       read 1.126 to 1.194 with half the drive in the bank, 1.227 to 1.290 with 100 Ω in series and 1.236
+       to 1.285 with the first input network.
    * - P4
      - The model's agreement is read on its own table at three corners of four; between rows it is 0.26 to
        0.51 dB from tx.

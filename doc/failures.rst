@@ -435,3 +435,70 @@ base current 1.47 to 1.63 mA; tx at tt stopped in the multiplier transistor. At 
 slow_hot and slow_hot_fast_passives tx read Pout 9.01, 13.26, 9.36 and 6.71 dBm at 0 dBm of drive. A base
 held stiff at f0 with a soft DC feed only deepens the DC sag, so the bypass waits for a Q2 bias that sources
 the base current.
+
+A series resistor sets the gain, and V_CB rises with it
+-------------------------------------------------------
+The match was tried again with the gain set by a resistor in series with the bank, so that the stage
+reaches its knee near 0 dBm at the 1.8 V corners: an off-chip coil from RFIN, a cap_cmim to ground behind
+it and an rppd into the RF bus, with the damper of the entry above at RFIN and the output trap's 2.8 Ω. The
+bus bleed is not needed, since the series path and the damper coil give the bus its DC path. All runs were
+``signoff sim`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Series resistor
+     - S21 at f0
+     - Bank share
+     - Pout at 0 dBm
+     - stress at fast_hot (2.2 V, 85 °C)
+   * - 10 Ω (the entry above)
+     - 16.97 to 21.54 dB
+     - 0.51 to 0.62
+     - not run through
+     - V_CB 4.32 V, 4f0 to 7f0 at 47 % of f0, VB2 −191 mV, unsettled
+   * - 33 Ω, no shunt capacitor
+     - 14.4 to 19.2 dB (tt, fast_hot and slow_hot_fast_passives)
+     - 0.31 (tt)
+     - tx stopped at the −5 dBm onset
+     - V_CB 4.36 V, 51 %, VB2 −179 mV, unsettled
+   * - 100 Ω
+     - 9.99 to 15.6 dB
+     - 0.10 to 0.155
+     - 13.87 dBm at slow_hot_fast_passives (tx at trtol=1, settled)
+     - V_CB 4.08 V, 48 %, VB2 −160 mV, Q2's bases 1.69 mA, unsettled
+   * - 220 Ω
+     - 7.5 to 11.8 dB (tt and slow_hot_fast_passives)
+     - 0.06
+     - 11.19 dBm at slow_hot_fast_passives, 13.63 dBm at slow_cold; fast_hot 14.46 dBm, unsettled
+     - stopped at the onset
+   * - 330 Ω
+     - 5.0 to 10.9 dB
+     - 0.03 to 0.05
+     - not run
+     - not run
+
+S11 stayed under −19 dB and μ_min at 1.117 or more in every version. The first network reads S21 of
+5.2 dB at fast_hot and 6.0 dB at slow_hot (85 °C), about as much as the 330 Ω version, but its termination
+and block both follow the passives, which is what moves slow_hot_fast_passives. With 100 Ω the stage gives
++16.9 dBm at +6 dBm of drive and the collector swings from 0.05 to 5.29 V, because Q1 and Q2 both
+saturate while VB2 sags, so V_CB is worse than the first network's 3.24 V in every version that
+reaches the fifth corner's output power. The 220 Ω version misses only on its transients: at fast_hot
+the logic-rail current rose from 0.06 to 0.4 µA in the last window of the 0 dBm plateau, as the idle
+comparator, left at its threshold by the search, crossed it under drive; at tt the model's +8 dBm table
+plateau moved idd by 0.6 % between its windows in 600 ns; and stress stopped at the drive onset.
+At 330 Ω the rppd's wcs corner takes S21 at slow_hot to 5.0 dB, so the resistor trades the passives
+sensitivity of the termination for that of the resistor. None of these versions has landed.
+
+Transients stop at strong onsets with a NaN in a self-heating node
+------------------------------------------------------------------
+With more gain, tx at the default truncation tolerance stopped with too small a step 2 to 20 ns after
+the −5 or 0 dBm onset, each time after ngspice reported a NaN in the temperature limiting of a
+self-heating node. The Q2 bias's multiplier transistor kept conducting (VB2 stayed within 1.15 to 1.29 V),
+so this is not the cut-off of the first stops. A 4 pF capacitor on the multiplier's base, a stiffer feed
+with 27 pF at VB2, and the fine step for 10 ns after each onset all stopped the same way; with the
+multiplier's self-heating off the stop moved to a sense sliver. The same deck at trtol=1 throughout ran
+through (1771 CPU s at slow_hot_fast_passives under full load, against about 650 s in CI), as stress already
+does. stress itself, at trtol=1, stopped at the +6 dBm onset with the 220 Ω input and with two stiffer Q2
+feeds (255 and 156 Ω, an Nx = 4 multiplier raised by 80 mV, 27 pF), and 50 Newton iterations a timepoint
+in place of 10 stopped it at the same time. Its cause is not found.

@@ -23,7 +23,7 @@ The picture is drawn by `make layout-picture`.
        └─ R_ref ─────┴────────────────────┤                                     Q2 bank ◄─ VB2
                                   sense node ◄─ sense cascode ◄─ 32 slivers        │
                                                      collector ── L2 ── Cb ──┬── RFOUT (50 Ω)
-                                                                             ├── output trap + 1.8 Ω
+                                                                             ├── output trap + 2.8 Ω
                                                                              └── damper (R + f0 tank)
 ```
 
@@ -39,7 +39,7 @@ The picture is drawn by `make layout-picture`.
 | Level shifters | `circuits/level_shifter.spice` | Ratioed NMOS pull-down against a long PMOS load, then one inverter on VDD; six instances |
 | Bias mirrors | `circuits/bias.spice` | IREF diode, the reference sink for R_ref, the DAC reference and the block bias currents |
 | Input network | `circuits/input_network.spice` | 55 Ω termination, 0.6 pF series block and a DC bleed |
-| Output network | `circuits/output_network.spice` | Choke, collector traps, collector damper (20 Ω in series with an f0 tank), series L2 and Cb, output trap with 1.8 Ω of rsil, output damper |
+| Output network | `circuits/output_network.spice` | Choke, collector traps, collector damper (20 Ω in series with an f0 tank), series L2 and Cb, output trap with 2.8 Ω of rsil, output damper |
 | Coil | `circuits/coil.spice` | Off-chip inductor, L in series with ω0·L/40 |
 | Top level | `circuits/mekra_trap.spice` | Connects the blocks and the co-simulated SAR |
 | Calibration logic | `logic/sar.sv` | SAR search: CAL_EN and the reset release synchronised, a two-cycle hold of the first trial, six decisions, CAL_DONE on the last |
