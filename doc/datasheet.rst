@@ -10,7 +10,7 @@ search trims it once at power-up against your reference current.
 Every figure below names its source. "Transistors" means an ngspice run of the whole macro or of its RF
 path with the drawn core extracted (capacitance only) and the other blocks as schematics, "model" means the
 SystemVerilog real-number model, and the logic figures come from the RTL in Icarus and from the routed
-layout of the calibration logic. The figures are those of the CI sign-off run at commit 78afc69 (``bash .ci/run`` on a clean clone).
+layout of the calibration logic. The figures are those of the CI sign-off run at commit 7f8febb (``bash .ci/run`` on a clean clone).
 
 Operation
 ---------
@@ -170,7 +170,7 @@ as the blocks behind the table, and prints the differences (rows model_quiet_bia
 drives from −20 to +8 dBm, runs the whole macro as transistors at the model's peak-PAE drive, and prints
 the difference of output power there.
 
-.. list-table:: The model against the macro as transistors (model bench, CI at commit 78afc69)
+.. list-table:: The model against the macro as transistors (model bench, CI at commit 7f8febb)
    :header-rows: 1
    :widths: 12 12 12 12 10 10 10 12 10
 
@@ -185,40 +185,40 @@ the difference of output power there.
      - CPU s
    * - tt
      - +4.0 (a row)
-     - 15.261
-     - 15.260
+     - 15.231
+     - 15.229
      - 0.001
-     - 49.75
-     - 49.70
+     - 49.43
+     - 49.38
      - 4.9
-     - 2608
+     - 3063
    * - slow_cold
      - +4.0 (a row)
-     - 14.964
-     - 14.962
-     - 0.002
-     - 49.79
-     - 49.77
-     - 11.5
-     - 2872
+     - 14.920
+     - 14.919
+     - 0.001
+     - 49.40
+     - 49.38
+     - 11.4
+     - 3403
    * - slow_hot
-     - +5.4 (1.4 dB from a row)
-     - 14.159
-     - 14.433
-     - −0.274
-     - 44.66
-     - 46.59
-     - 9.5
-     - 2556
+     - +5.1 (1.1 dB from a row)
+     - 14.026
+     - 14.283
+     - −0.257
+     - 44.19
+     - 45.95
+     - 9.4
+     - 3044
    * - fast_hot
      - +8.0 (the last row)
-     - 16.624
-     - 16.623
+     - 16.603
+     - 16.602
      - 0.000
-     - 47.76
-     - 47.72
-     - 7.3
-     - 2552
+     - 47.51
+     - 47.46
+     - 7.4
+     - 3005
 
 The limits are 0.5 dB of error and 35° of AM-PM. Before its table, the bench found the macro, calibrated by
 its own logic, at the blocks' quiescent point within 0.02 % of Iq and 0.01 mV of VB2 and the bias line at
@@ -230,7 +230,7 @@ rows, where the model interpolates, is not measured. Phase, H2 and H3 are not co
 stage compresses: at 0 dBm of drive, between the rows at −6 and +1 dBm, the model reads 0.09 to 0.19 dB
 more output power than the tx bench's transistor runs at tt, slow_hot and fast_hot, and 0.51 dB less and
 5.8 points less PAE at slow_cold (the circles on the first plot); at slow_hot, the one corner where the
-check fell between rows, it reads 0.27 dB low. The tx bench is a separate run, not part of the model's
+check fell between rows, it reads 0.26 dB low. The tx bench is a separate run, not part of the model's
 agreement row.
 
 Calibration logic
@@ -239,7 +239,7 @@ Calibration logic
 ``logic/sar.sv`` goes through the stock OpenROAD flow for ihp-sg13g2 (``make flow``) at the 1 MHz clock,
 and is timed at the slow and fast corners, one at a time, with a 5 % derate on cells and nets.
 
-.. list-table:: Calibration logic through the flow (flow bench, CI at commit 78afc69)
+.. list-table:: Calibration logic through the flow (flow bench, CI at commit 7f8febb)
    :header-rows: 1
    :widths: 40 20 40
 
