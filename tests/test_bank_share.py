@@ -1,6 +1,5 @@
 """Bank share of the sparam bench on a network with a known answer"""
 
-import cmath
 import math
 import os
 import re
@@ -27,7 +26,7 @@ def run_case(tmp_path, bank_ohm, drop=None):
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, env=env, capture_output=True,
                             text=True, timeout=120)
-    figures = {}
+    figures = {"returncode": result.returncode}
     for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE):
         figures[name] = float(value)
     return figures
@@ -46,6 +45,7 @@ def expected_share(bank_ohm, block_farad):
 def test_share_matches_the_hand_answer(tmp_path, bank_ohm):
     print(f"running the known network with a {bank_ohm} ohm bank")
     figures = run_case(tmp_path, bank_ohm)
+    assert figures["returncode"] == 0
     assert "bank_share" in figures and "block_farad" in figures
     expected = expected_share(bank_ohm, figures["block_farad"])
     assert 0.5e-12 < figures["block_farad"] < 0.7e-12
@@ -63,3 +63,4 @@ def test_missing_block_gives_no_share(tmp_path):
     print("running the network without its DC block")
     figures = run_case(tmp_path, 17, drop="xcblock")
     assert "bank_share" not in figures
+    assert figures["returncode"] != 0
