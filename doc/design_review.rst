@@ -31,7 +31,9 @@ marked **open**.
      - ``make network``: least 1/\|S22\| 1.109 at 5.01 GHz (cap typ), 1.109 at 4.79 GHz (wcs), 1.109 at
        5.29 GHz (bcs), so the ceiling on μ is above 1.05. ``signoff sim ... sparam --corner tt``: μ_min 1.093 at
        5.01 GHz (−40 °C) and 1.123 (85 °C). CI: row mu at every corner and both temperatures, 1.089 (fast_hot, −40 °C) to 1.129, the least always
-       at the output trap (4.79 to 5.25 GHz). H2 at fast_hot: CI row h2, −56.9 dBc at +8 dBm output.
+       at the output trap (4.79 to 5.25 GHz). H2 at fast_hot: CI row h2, −56.9 dBc at +8 dBm output. With
+       2.8 Ω, ``make network`` reads the least 1/\|S22\| 1.151 at cap typ, wcs and bcs and CI at commit 7f8febb
+       reads μ 1.117 (fast_hot and slow_hot_fast_passives, −40 °C) to 1.172, and H2 −54.5 dBc at slow_hot.
    * - R2
      - With only the collector traps absorbed, RFOUT sits at 38.5 − j20.8 Ω and the collector 23 % low; a
        damper tank of 1 to 2 nH detunes with cap_cmim.
@@ -376,8 +378,8 @@ marked **open**.
      - serious
      - An input match into the bank, damped resistively at RFIN away from f0. **Open**: designed in six
        versions, none landed, because the drive that meets the fifth corner raises V_CB (P3).
-     - sparam now prints the bank share: 0.029 to 0.044 with the first network, so the termination takes
-       more than four fifths. ``signoff sim ... sparam`` at five corners and both temperatures (extracted
+     - sparam now prints the bank share: 0.029 to 0.044 with the first network (CI at commit 7f8febb), so
+       the termination takes more than four fifths. ``signoff sim ... sparam`` at five corners and both temperatures (extracted
        core): half the drive in the bank gives S21 16.97 to 21.54 dB; 100 Ω in series gives 9.99 to 15.6 dB
        and a share of 0.10 to 0.155, with S11 −22.4 dB or less. Both in doc/failures.rst.
    * - P2
@@ -409,8 +411,9 @@ marked **open**.
      - serious
      - VB2 held stiff at f0; V_CB set by VB2's DC. **Open**, with P3.
      - sparam now prints \|S12\| and μ at f0. With the base held by the first network (9 pF), μ at f0
-       read 1.126 to 1.194 with half the drive in the bank, 1.227 to 1.290 with 100 Ω in series and 1.236
-       to 1.285 with the first input network.
+       read 1.126 to 1.194 with half the drive in the bank and 1.227 to 1.290 with 100 Ω in series
+       (``signoff sim``), and 1.236 to 1.285 with \|S12\| −57.0 to −59.9 dB with the first input network
+       (CI at commit 7f8febb), all on the extracted core.
    * - P4
      - The model's agreement is read on its own table at three corners of four; between rows it is 0.26 to
        0.51 dB from tx.

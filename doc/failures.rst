@@ -488,7 +488,10 @@ the logic-rail current rose from 0.06 to 0.4 µA in the last window of the 0 dBm
 comparator, left at its threshold by the search, crossed it under drive; at tt the model's +8 dBm table
 plateau moved idd by 0.6 % between its windows in 600 ns; and stress stopped at the drive onset.
 At 330 Ω the rppd's wcs corner takes S21 at slow_hot to 5.0 dB, so the resistor trades the passives
-sensitivity of the termination for that of the resistor. None of these versions has landed.
+sensitivity of the termination for that of the resistor. None of these versions has landed, so no fix
+is in place: the macro keeps the first input network, and function, pout and vcb_q2 stand in
+signoff/pending. A fix needs either less drive at 2.2 V or a VB2 that sources several mA within
+nanoseconds together with a collector held low at 4f0 to 7f0.
 
 Transients stop at strong onsets with a NaN in a self-heating node
 ------------------------------------------------------------------
@@ -501,4 +504,5 @@ multiplier's self-heating off the stop moved to a sense sliver. The same deck at
 through (1771 CPU s at slow_hot_fast_passives under full load, against about 650 s in CI), as stress already
 does. stress itself, at trtol=1, stopped at the +6 dBm onset with the 220 Ω input and with two stiffer Q2
 feeds (255 and 156 Ω, an Nx = 4 multiplier raised by 80 mV, 27 pF), and 50 Newton iterations a timepoint
-in place of 10 stopped it at the same time. Its cause is not found.
+in place of 10 stopped it at the same time. Its cause is not found, so no fix has landed; with the
+first input network, which the macro keeps, tx and stress run through at their present tolerances in CI.

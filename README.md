@@ -115,7 +115,7 @@ at tt, 0.0011 dB at slow_cold, 0.257 dB at slow_hot and 0.0003 dB at fast_hot. T
 `doc/datasheet.rst`, and the design review's figures are in `doc/design_review.rst`.
 
 At the fifth corner the first input network leaves the bank 3 to 4 % of the available power (sparam's
-bank_share), which is why function and pout are missed there. The input matches that lift it, and why
+bank_share in the same run), which is why function and pout are missed there. The input matches that lift it, and why
 none has landed, are in `doc/failures.rst`.
 
 ## Running it
