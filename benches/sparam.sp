@@ -25,8 +25,9 @@ delete all
 
 * Take the operating point by Newton from the end of the start-up transient. From zero, Newton and gmin
 * stepping fail on this macro, and a transient operating point (optran) failed at some corners and step sizes.
-* With fast bipolars and wcs passives at 85 C, Newton met a NaN in a Q2 finger's self-heating node at the
-* default gmin and converged at 1e-10 S, which is 0.1 nA a volt on each junction.
+* With fast bipolars and wcs passives at 2.2 V and 85 C, Newton met a NaN in a Q2 finger's self-heating node
+* at the default gmin and converged at 1e-10 S, which is 0.1 nA a volt on each junction. The same crossing at
+* 1.8 V still fails at that gmin (doc/design_review.rst, Crossings).
 option gmin=1e-10
 op
 

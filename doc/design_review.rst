@@ -436,3 +436,40 @@ marked **open**.
      - serious
      - 4.4 CPU hours and 25 CPU minutes a corner for the model bench. **Open**, with P5.
      - None yet.
+
+Crossings
+---------
+
+After the output trap's resistor was raised to 2.8 Ω, the output network's shortest bench (sparam) and tx
+were run once at crossings of the ranges that the five corners skip, with ``signoff sim`` on the extracted
+core and a scratch copy of the limits that holds these corners (not committed). sparam runs at −40 and
+85 °C at each. The first input network and the first Q2 bias were in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Crossing
+     - sparam
+     - tx
+   * - ff, bipolars bcs, passives bcs, 1.8 V, 85 °C (fast and hot at low supply)
+     - μ_min 1.117 (−40 °C) and 1.161, S21 8.8 and 5.1 dB
+     - Pout 8.55 dBm at 0 dBm, PAE peak 35.3 %, H2 −56.5 dBc, H3 −62.8 dBc, settled
+   * - ss, bipolars wcs, passives bcs, 2.2 V
+     - μ_min 1.117 and 1.161, S21 7.7 and 4.1 dB
+     - not run
+   * - ss, bipolars wcs, passives bcs, 1.8 V, −40 °C
+     - as slow_hot_fast_passives (sparam sets its own temperatures)
+     - Pout 11.05 dBm, PAE peak 44.0 %, H2 −56.5 dBc, H3 −63.9 dBc, Q1's least V_CE 0.29 V, settled
+   * - ff, bipolars bcs, passives wcs, 1.8 V, 85 °C
+     - **Miss**: the operating point was not found at 85 °C at the default gmin, nor at both
+       temperatures at a gmin of 1e-10 S (Newton met a NaN in a Q2 finger's self-heating node)
+     - **Miss**: stopped at the +2 dBm onset in the Q2 bias's multiplier transistor; the −5 and 0 dBm
+       steps had settled, with 11.79 dBm at 0 dBm and H2 −54.0 dBc
+   * - ff, bipolars bcs, passives wcs, 2.2 V
+     - μ_min 1.135 (−40 °C) and 1.170 (85 °C, at a gmin of 1e-10 S; the default gmin found no operating
+       point), S21 10.9 and 7.2 dB
+     - not run
+
+The two misses stand in signoff/pending under crossings. At 85 °C they are the stops met with more drive
+(doc/failures.rst), at a crossing that the corners do not reach.
