@@ -511,7 +511,7 @@ No operating point with fast bipolars and wcs passives at 85 °C
 ---------------------------------------------------------------
 At the crossing of fast bipolars (bcs) with wcs resistors and capacitors, sparam's start-up transient found
 its code, but Newton from its end met a NaN in a Q2 finger's self-heating node at 85 °C, and dynamic gmin,
-true gmin and source stepping all failed, at 1.8 and 2.2 V. Fifty times the iteration limit did not help. A
+true gmin and source stepping all failed, at 1.8 and 2.2 V. Ten times the DC iteration limit did not help. A
 gmin of 1e-10 S for the operating point let the 2.2 V case converge without moving any figure at the five
 corners (tt and fast_hot read within 0.2 µA of Iq and 0.001 dB of S21), so sparam now uses it, but at 1.8 V
 it then failed at −40 °C as well. The cause is not found, so the 1.8 V crossing stays listed as a miss.
