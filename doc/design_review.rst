@@ -5,7 +5,8 @@ The plan was reviewed by reading, against the specification, before any circuit 
 R13), and a second reading added two cases (S1 and S2). The first circuit was then reviewed as netlists and
 waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The plan of the model bench,
 the calibration logic's start-up order and its flow had one more reading too (N1 to N8). The second landing was reviewed as netlists, tables and runs at crossings of the ranges (P1 to P6), and its
-revised plan by one more reading (Q1 to Q3). The table keeps
+revised plan by one more reading (Q1 to Q3). The third revision, a clamp from the collector to VB2 with a
+series-resistor input match, was read once more, with a schematic rebuild of the RF path (T1 to T6). The table keeps
 every finding with its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
 "CI" are the sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make
 review-*`` are the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs
@@ -436,40 +437,90 @@ marked **open**.
      - serious
      - 4.4 CPU hours and 25 CPU minutes a corner for the model bench. **Open**, with P5.
      - None yet.
+   * - T1
+     - With one clamp string and a series-resistor input, V_CB at fast_hot and +6 dBm reads 3.20 V (a
+       schematic rebuild with 100 Ω in series), since the string's series resistance sets its voltage at
+       84 mA.
+     - fatal
+     - Four strings side by side.
+     - ``signoff sim ... stress --corner fast_hot`` (extracted core, 220 Ω): one string 3.02 V, four strings
+       2.642 V with 11.3 mA average in the clamp, settled.
+   * - T2
+     - The plan's text ran the V_CB row at tt and slow_hot at their own supply and temperature.
+     - minor
+     - None in the circuit. The row already runs at 2.2 V and 85 °C at tt, slow_hot and fast_hot; only the
+       plan's text was wrong.
+     - CI row vcb_q2 at its three corners, each at 2.2 V and 85 °C.
+   * - T3
+     - At 1.8 V under drive VB2 sags and the V_BE multiplier cuts off: −224 mV at slow_cold and 0 dBm with
+       100 Ω in series, 1 µA left in the multiplier; a 340 Ω feed does not help, because Q2's forward
+       base-collector junction takes what the feed gives.
+     - serious
+     - None landed. **Open**, under vb2_stiff in signoff/pending.
+     - ``signoff sim ... tx --corner slow_cold`` (220 Ω, four strings): VB2 −175 mV, Q1's least V_CE
+       0.095 V, Pout 13.56 dBm, H2 −57.2 dBc and H3 −61.6 dBc at +8 dBm output, settled.
+   * - T4
+     - The clamp conducts in normal operation at 2.2 V: 6.0 mA average at fast_hot and 0 dBm, PAE 36.7 %
+       against 53.2 % without it (schematic rebuild, 100 Ω).
+     - minor
+     - The plan's "microamps" corrected; the model's table runs carry the clamp, so the model sees it.
+     - ``signoff sim ... tx --corner fast_hot`` (220 Ω, four strings): peak PAE 32.6 %, Pout 13.48 dBm at
+       0 dBm.
+   * - T5
+     - VB2 rises past the plan's +100 mV under stress and swings within each cycle, since the 9 pF
+       bypass is 7.8 Ω at f0 against the clamp's peaks.
+     - minor
+     - None taken. The rise lifts Q1's V_CE and does not enter V_CB, which the clamp bounds. **Open**, under
+       margins in signoff/pending.
+     - ``signoff sim ... stress --corner fast_hot`` (220 Ω, four strings): VB2 +203 mV.
+   * - T6
+     - S21 at f0 stays under 10 dB at 85 °C (9.82 dB at wcs, 2.2 V and 85 °C with 100 Ω in series, in the
+       schematic rebuild).
+     - minor
+     - None. At a fixed Iq the bank's gm falls by 3.7 dB from −40 to 85 °C, and with 100 Ω in series stress
+       and tx each passed 23.5 CPU minutes without finishing (doc/failures.rst), over the 20 minutes of one
+       run. The output power at 0 dBm is held instead. **Open**, under drive in signoff/pending.
+     - ``signoff sim ... sparam`` at five corners and both temperatures (220 Ω): S21 6.64 to 12.58 dB,
+       S11 −19.4 dB or less, μ_min 1.117 to 1.174, bank share 0.047 to 0.075.
 
 Crossings
 ---------
 
-After the output trap's resistor was raised to 2.8 Ω, the output network's shortest bench (sparam) and tx
-were run once at crossings of the ranges that the five corners skip, with ``signoff sim`` on the extracted
-core and a scratch copy of the limits that holds these corners (not committed). sparam runs at −40 and
-85 °C at each. The first input network and the first Q2 bias were in place.
+After the collector clamp and the 220 Ω series match, the RF path's shortest bench (sparam) and tx were run
+once at the crossings of the ranges that the five corners skip, with ``signoff sim`` on the extracted core
+and a scratch copy of the limits that holds these corners (not committed). sparam runs at −40 and 85 °C at
+each, so the crossings of passives against bipolars at both temperature ends are covered by its two runs
+at each supply. tx reads Pout at 0 dBm of drive, and H2 and H3 at +8 dBm of output.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 33 33
+   :widths: 30 35 35
 
    * - Crossing
-     - sparam
+     - sparam (−40 and 85 °C)
      - tx
    * - ff, bipolars bcs, passives bcs, 1.8 V, 85 °C (fast and hot at low supply)
-     - μ_min 1.117 (−40 °C) and 1.161, S21 8.8 and 5.1 dB
-     - Pout 8.55 dBm at 0 dBm, PAE peak 35.3 %, H2 −56.5 dBc, H3 −62.8 dBc, settled
-   * - ss, bipolars wcs, passives bcs, 2.2 V
-     - μ_min 1.117 and 1.161, S21 7.7 and 4.1 dB
-     - not run
+     - μ_min 1.117 and 1.161, S21 12.5 and 8.8 dB, S11 −20.3 dB or less
+     - Pout 13.24 dBm, PAE peak 44.6 %, H2 −56.1 dBc, H3 −65.0 dBc, settled
    * - ss, bipolars wcs, passives bcs, 1.8 V, −40 °C
-     - as slow_hot_fast_passives (sparam sets its own temperatures)
-     - Pout 11.05 dBm, PAE peak 44.0 %, H2 −56.5 dBc, H3 −63.9 dBc, Q1's least V_CE 0.29 V, settled
+     - μ_min 1.117 and 1.161, S21 11.2 and 7.5 dB
+     - Pout 13.96 dBm, PAE peak 50.3 %, H2 −59.0 dBc, H3 −56.5 dBc, Q1's least V_CE 0.084 V, VB2
+       −157 mV, settled
+   * - ss, bipolars wcs, passives bcs, 2.2 V, 85 °C
+     - μ_min 1.117 and 1.161, S21 11.3 and 7.6 dB
+     - Pout 11.27 dBm, PAE peak 35.3 %, H2 −55.1 dBc, H3 −61.8 dBc, settled
    * - ff, bipolars bcs, passives wcs, 1.8 V, 85 °C
-     - **Miss**: the operating point was not found at 85 °C at the default gmin, nor at both
-       temperatures at a gmin of 1e-10 S (Newton met a NaN in a Q2 finger's self-heating node)
-     - **Miss**: stopped at the +2 dBm onset in the Q2 bias's multiplier transistor; the −5 and 0 dBm
-       steps had settled, with 11.79 dBm at 0 dBm and H2 −54.0 dBc
-   * - ff, bipolars bcs, passives wcs, 2.2 V
-     - μ_min 1.135 (−40 °C) and 1.170 (85 °C, at a gmin of 1e-10 S; the default gmin found no operating
-       point), S21 10.9 and 7.2 dB
-     - not run
+     - μ_min 1.135 and 1.171, S21 11.9 and 8.1 dB (the operating point that the first network missed
+       here is found)
+     - **Miss**: the −9 and 0 dBm steps settled (12.76 dBm at 0 dBm, H2 −55.2 dBc at +2 dBm), but the
+       +2 dBm step ended unsettled, with the logic-rail current 3.9 % and idd 0.104 % apart between its
+       windows, so tx printed no figure
+   * - ff, bipolars bcs, passives wcs, 2.2 V, −40 °C
+     - μ_min 1.135 and 1.171, S21 11.9 and 8.2 dB
+     - Pout 15.66 dBm, PAE peak 41.5 %, H2 −56.6 dBc, H3 −53.5 dBc, settled
 
-The two misses stand in signoff/pending under crossings. At 85 °C they are the stops met with more drive
-(doc/failures.rst), at a crossing that the corners do not reach.
+The miss stands in signoff/pending under crossings. In the earlier 220 Ω run at fast_hot the logic rail's
+current moved because the idle comparator, left at its threshold by the code search, crossed it under
+drive (doc/failures.rst); at this crossing the waveform was not examined further. The tx runs at the two
+crossings at −40 °C took 1965 and 2016 CPU s with other runs on the machine, over the 20 CPU minutes of
+one run.

@@ -488,10 +488,9 @@ the logic-rail current rose from 0.06 to 0.4 µA in the last window of the 0 dBm
 comparator, left at its threshold by the search, crossed it under drive; at tt the model's +8 dBm table
 plateau moved idd by 0.6 % between its windows in 600 ns; and stress stopped at the drive onset.
 At 330 Ω the rppd's wcs corner takes S21 at slow_hot to 5.0 dB, so the resistor trades the passives
-sensitivity of the termination for that of the resistor. None of these versions has landed, so no fix
-is in place: the macro keeps the first input network, and function, pout and vcb_q2 stand in
-signoff/pending. A fix needs either less drive at 2.2 V or a VB2 that sources several mA within
-nanoseconds together with a collector held low at 4f0 to 7f0.
+sensitivity of the termination for that of the resistor. None of these versions landed on its own. The
+220 Ω version landed later together with the collector clamp of the entry below, which bounds V_CB
+without a stiff VB2.
 
 Transients stop at strong onsets with a NaN in a self-heating node
 ------------------------------------------------------------------
@@ -504,8 +503,9 @@ multiplier's self-heating off the stop moved to a sense sliver. The same deck at
 through (1771 CPU s at slow_hot_fast_passives under full load, against about 650 s in CI), as stress already
 does. stress itself, at trtol=1, stopped at the +6 dBm onset with the 220 Ω input and with two stiffer Q2
 feeds (255 and 156 Ω, an Nx = 4 multiplier raised by 80 mV, 27 pF), and 50 Newton iterations a timepoint
-in place of 10 stopped it at the same time. Its cause is not found, so no fix has landed; with the
-first input network, which the macro keeps, tx and stress run through at their present tolerances in CI.
+in place of 10 stopped it at the same time. Its cause is not found. With the collector clamp of the
+entry below, tx runs at trtol=1 between its fine windows, as stress does, and both ran through at every
+corner tried with the 220 Ω input.
 
 No operating point with fast bipolars and wcs passives at 85 °C
 ---------------------------------------------------------------
@@ -515,3 +515,54 @@ true gmin and source stepping all failed, at 1.8 and 2.2 V. Ten times the DC ite
 gmin of 1e-10 S for the operating point let the 2.2 V case converge without moving any figure at the five
 corners (tt and fast_hot read within 0.2 µA of Iq and 0.001 dB of S21), so sparam now uses it, but at 1.8 V
 it then failed at −40 °C as well. The cause is not found, so the 1.8 V crossing stays listed as a miss.
+
+A clamp from the collector to VB2 bounds V_CB
+---------------------------------------------
+Since a stiff VB2 could not source the trough current of the matched stages, V_CB was bounded where the
+row measures it: strings of three diode-connected npn13G2 (Nx = 10) from the collector to VB2, in a block
+of their own beside the core. One string reads 1.94 to 2.00 V at 0.1 mA and 2.45 to 2.54 V at 10 mA at
+85 °C (DC sweep, hbt bcs and wcs), and about 6 Ω of series resistance above that. The current it takes at
+the collector's peak goes into VB2, against what Q2's base draws at the trough. All runs were ``signoff
+sim`` on the extracted core, stress at 2.2 V and 85 °C and tx with its lowest step at −9 dBm, so that it
+brackets +8 dBm of output with the higher gain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - stress at fast_hot
+     - tx
+   * - One string, first input network
+     - V_CB 2.727 V (3.244 V without), collector 0.33 to 4.15 V, VB2 +89 mV, Pout at +6 dBm 15.41 dBm
+       (16.13 dBm without), settled
+     - not run
+   * - One string, 220 Ω series input
+     - V_CB 3.02 V with about 85 mA in the string at the peak, VB2 +98 mV, unsettled (idd moved 0.110 %)
+     - 11.18 dBm at 0 dBm at slow_hot_fast_passives, settled
+   * - Four strings, 220 Ω series input
+     - V_CB 2.642 V, collector 0.20 to 4.34 V, VB2 +203 mV, 11.3 mA average in the clamp, Pout at +6 dBm
+       16.01 dBm, settled
+     - 0 dBm: 13.97 dBm at tt, 13.56 dBm at slow_cold, 13.48 dBm at fast_hot; at tt PAE 44.9 %, H2
+       −79.4 dBc and H3 −89.9 dBc, all settled
+   * - One string, 100 Ω series input
+     - stopped by hand after 23.5 CPU minutes, over the 20-minute budget of one run, with no figure
+     - tx at slow_cold stopped the same way
+
+With 150 Ω (5.2 nH, 0.46 pF) sparam read S21 of 8.24 to 14.09 dB and with 220 Ω 6.64 to 12.58 dB, so no
+series resistor that keeps the runs inside their budget gives S21 of 10 dB at 85 °C: at a fixed Iq the
+bank's gm falls by 3.7 dB from −40 to 85 °C. The clamp costs efficiency where it conducts, at 2.2 V near
+saturation and in overdrive: with the 220 Ω input the PAE at +6 dBm at fast_hot read 26.7 % with four
+strings and 32.7 % with one, and tx at fast_hot read a peak PAE of 32.6 %. At 1.8 V and
+−40 °C VB2 still sags under drive (−175 mV at 0 dBm at slow_cold, Q1's least V_CE 0.095 V), since the
+clamp does not conduct there and Q2's base takes what the feed gives.
+
+The model's table runs with the clamp and the 220 Ω input
+---------------------------------------------------------
+``signoff sim ... model --corner tt`` with the clamp and the 220 Ω input stopped in its weak staircase
+100 ns after the +1 dBm onset, with too small a step in the Q2 bias's multiplier transistor after a NaN in
+its self-heating node, the stop that tx met before it ran at trtol=1. With the table and check decks at
+trtol=1 between the fine windows, the next run went through, but the +8 dBm plateau of 700 ns ended
+unsettled (idd 0.121 % apart between its windows): idd fell 7 % over the first 500 ns and then crept back
+by 0.03 to 0.07 % every 50 ns. The +8 dBm table plateau and the check's plateau were lengthened to
+1000 ns. That run took 4434 CPU s at tt with other runs on the machine.
+
