@@ -22,19 +22,18 @@ import transmit  # noqa: E402
 from transmit import MeasureError  # noqa: E402
 
 # Table drives, dense where the stage compresses and PAE peaks, as transistor runs that go side by side: the
-# weak drives as one staircase at trtol=1, and each strong drive a single plateau of its own
+# weak drives as one staircase at the default tolerance, and each strong drive a single plateau of its own
 # from the quiescent point, at the fine step throughout. Each plateau is its settling from the step before,
 # then three loop time constants between the settled-envelope windows (transmit.py) and the last window.
 # A weak step settles within 250 ns. From no drive, a strong step rings with the bias loop: at slow_hot
 # the supply current read in 10-period windows every 25 ns still swung 0.08 % at 275 ns after the step to
 # +4 dBm and 0.08 % at 350 ns after the step to +8 dBm, and both plateaus read unsettled at 450 and 500 ns
 # (idd +0.108 % and -0.147 % between the windows). So the early window starts 310 ns after the step at
-# +4 dBm and, since the series match and the collector clamp, 810 ns after it at +8 dBm: at tt a 700 ns
-# plateau read idd 0.121 % apart between its windows, still recovering from an overshoot at 500 ns.
+# +4 dBm and 410 ns after it at +8 dBm.
 TABLE_RUNS = (
     ("table_low", (-20.0, -6.0, 1.0), (250e-9, 450e-9, 450e-9)),
     ("table_p4", (4.0,), (500e-9,)),
-    ("table_p8", (8.0,), (1000e-9,)),
+    ("table_p8", (8.0,), (600e-9,)),
 )
 TABLE_DRIVES_DBM = tuple(drive for _, drives, _ in TABLE_RUNS for drive in drives)
 # The drive starts 3.5 us after the search's last code, as in tx. Started after 0.5 and 1.5 us, the bank
@@ -45,7 +44,7 @@ TABLE_DRIVE_START_S = 9e-6
 # Whole-macro check: one plateau from no drive once the code is found, as in tx, as long as the table's
 # plateau from no drive at +8 dBm, the largest step that the peak-PAE drive can make
 CHECK_DRIVE_START_S = 9e-6
-CHECK_PLATEAU_S = 1000e-9
+CHECK_PLATEAU_S = 600e-9
 
 # Whole macro calibrated by its own logic, with no drive: CAL_DONE at 10.5 us
 QUIET_MACRO_S = 11e-6

@@ -13,9 +13,6 @@ rload RFOUT 0 50
 * co-simulated logic would hold the whole run at trtol = 1, about 150 steps a period at +4 dBm.
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
 
-* trtol=1 between the fine windows, as in tx and stress: at the default tolerance the +1 dBm onset
-* stopped in the Q2 bias's multiplier with a NaN in its self-heating node.
-.options trtol=1
 .param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
 

@@ -19,7 +19,6 @@ rload RFOUT 0 50
 xinput RFIN rfb 0 input_network
 xcore col rfb bline vb2 rep_c sense 0 core
 xoutput col RFOUT VCC 0 output_network
-xclamp col vb2 0 vcb_clamp
 
 * bias feed
 xbias IREF ibias_comp ref vref ibias_amp idac VDD 0 bias

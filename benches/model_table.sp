@@ -7,9 +7,6 @@ model table: RF path with its bias feed under a drive staircase
 * puts the comparator's threshold, so the code lands as the calibration would land it
 .param iq_target = 5.5275m
 
-* trtol=1 between the fine windows, as in tx and stress: at the default tolerance the +1 dBm onset
-* stopped in the Q2 bias's multiplier with a NaN in its self-heating node.
-.options trtol=1
 .param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
 .include $ROOT/benches/model_rf.inc

@@ -5,7 +5,6 @@
 + vcc#branch vdd#branch vddl#branch vsense#branch
 + v(xdut.vb2) v(xdut.col) v(xdut.xcore.xfinger01_mid)
 + @n.xdut.xq2bias.xrf.nr1[ibody] @n.xdut.xq2bias.xra.nr1[ibody] @q.xdut.xq2bias.xq.qnpn13g2[ic]
-+ @q.xdut.xclamp.xd3a.qnpn13g2[ie] @q.xdut.xclamp.xd3b.qnpn13g2[ie] @q.xdut.xclamp.xd3c.qnpn13g2[ie] @q.xdut.xclamp.xd3d.qnpn13g2[ie]
 + @q.xdut.xcore.xfinger01_xq2.qnpn13g2[ic] @q.xdut.xcore.xfinger02_xq2.qnpn13g2[ic]
 + @q.xdut.xcore.xfinger03_xq2.qnpn13g2[ic] @q.xdut.xcore.xfinger04_xq2.qnpn13g2[ic]
 + @q.xdut.xcore.xfinger05_xq2.qnpn13g2[ic] @q.xdut.xcore.xfinger06_xq2.qnpn13g2[ic]
@@ -32,10 +31,8 @@ let col = v(xdut.col)
 let ib_opamp = i(vsense)
 
 * Read Q2's base current as what q2bias hands out at VB2, the feed less the multiplier and its
-* ratio string, plus what the clamp returns there. The kit's resistors report ibody from their second
-* pin to their first, and the clamp's last emitter current is negative as it leaves.
-let ib_clamp = -@q.xdut.xclamp.xd3a.qnpn13g2[ie] - @q.xdut.xclamp.xd3b.qnpn13g2[ie] - @q.xdut.xclamp.xd3c.qnpn13g2[ie] - @q.xdut.xclamp.xd3d.qnpn13g2[ie]
-let ib_q2 = @n.xdut.xq2bias.xra.nr1[ibody] - @n.xdut.xq2bias.xrf.nr1[ibody] - @q.xdut.xq2bias.xq.qnpn13g2[ic] + ib_clamp
+* ratio string. The kit's resistors report ibody from their second pin to their first.
+let ib_q2 = @n.xdut.xq2bias.xra.nr1[ibody] - @n.xdut.xq2bias.xrf.nr1[ibody] - @q.xdut.xq2bias.xq.qnpn13g2[ic]
 
 * sum the Q2 collectors for the bus current
 let ic_q2 = @q.xdut.xcore.xfinger01_xq2.qnpn13g2[ic] + @q.xdut.xcore.xfinger02_xq2.qnpn13g2[ic] +
@@ -54,5 +51,5 @@ let ic_q2 = @q.xdut.xcore.xfinger01_xq2.qnpn13g2[ic] + @q.xdut.xcore.xfinger02_x
 + @q.xdut.xcore.xfinger27_xq2.qnpn13g2[ic] + @q.xdut.xcore.xfinger28_xq2.qnpn13g2[ic] +
 + @q.xdut.xcore.xfinger29_xq2.qnpn13g2[ic] + @q.xdut.xcore.xfinger30_xq2.qnpn13g2[ic] +
 + @q.xdut.xcore.xfinger31_xq2.qnpn13g2[ic] + @q.xdut.xcore.xfinger32_xq2.qnpn13g2[ic]
-set record_extra = ( ib_opamp ib_q2 ib_clamp ic_q2 )
+set record_extra = ( ib_opamp ib_q2 ic_q2 )
 .endc

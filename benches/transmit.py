@@ -314,7 +314,7 @@ def measure_stress(table, loop_tau):
         for name in ("bline", "vb2"):
             if name in quiescent:
                 figures[f"{name}_shift_mv"] = 1e3 * (step[name] - quiescent[name])
-    for name in ("ib_opamp", "ib_q1", "ib_q2", "ib_clamp"):
+    for name in ("ib_opamp", "ib_q1", "ib_q2"):
         if name in table:
             figures[f"{name}_ma"] = 1e3 * mean(time, table[name], start, stop)
     return figures

@@ -1,14 +1,13 @@
 * Transmit drive sweep
 
-* Drive plateaus from 9 us at -9, 0 and +2 dBm available from 50 ohm, so that the first two bracket
-* +8 dBm of output at every corner. Each plateau holds for
+* Drive plateaus from 9 us at -5, 0 and +2 dBm available from 50 ohm. Each plateau holds for
 * three loop time constants of the slowest corner (3 x 60 ns) and a window after the bias and the
 * supply currents have settled: the first, from no drive, 450 ns, the others 550 ns, since at
 * slow_cold the logic-rail current and VB2 still moved after 400 ns. The deck sets hold_last, the
 * extra time of the last plateau (zero in the bench).
 .param p_first = 450n
 .param p_next = 550n
-.param a1 = {sqrt(0.4*10**(-0.9))}
+.param a1 = {sqrt(0.4*10**(-0.5))}
 .param a2 = {sqrt(0.4)}
 .param a3 = {sqrt(0.4*10**(0.2))}
 .param t1 = {9u + p_first}
@@ -21,11 +20,10 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
 
-* Fine steps where transmit.py reads (fine_windows.inc) and trtol=1 between, as in stress: at the
-* default tolerance the matched input's strong onsets stopped with a NaN in a self-heating node. Without
-* the windows, at trtol=1 throughout (43 to 90 steps a period), H2 and H3 at tt read 10 to 23 dB above a
-* run at half that step.
-.options trtol=1
+* Fine steps where transmit.py reads, the default tolerance between: see fine_windows.inc. At the
+* default tolerance throughout (about 20 steps a period) Pout reads 0.35 dB and H2 nearly 20 dB off, and
+* at trtol=1 throughout (43 to 90 steps a period) H2 and H3 at tt still read 10 to 23 dB above a run at
+* half that step.
 .include $ROOT/benches/fine_windows.inc
 * The windows of the three plateaus, the last at the bench's own stop t3o; a deck that holds the last
 * plateau on (hold_last) gets a second pair of windows at its end.

@@ -7,7 +7,6 @@
 xinput rfin rfb vss input_network
 xcore col rfb bline vb2 rep_c sense vss core
 xoutput col rfout vcc vss output_network
-xclamp col vb2 vss vcb_clamp
 
 * bias loop
 xbias iref ibias_comp ref vref ibias_amp idac vdd vss bias

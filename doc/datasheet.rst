@@ -31,7 +31,7 @@ amplifies whatever you drive into RFIN.
    * - RFIN
      - input
      - 0 dBm available
-     - RF drive from a 50 Ω source; the pin has a DC path to VSS through the input network's off-chip coils, so it must not be driven with a DC voltage
+     - RF drive from a 50 Ω source, AC-coupled on chip
    * - RFOUT
      - output
      - +8 dBm

@@ -5,8 +5,9 @@ The plan was reviewed by reading, against the specification, before any circuit 
 R13), and a second reading added two cases (S1 and S2). The first circuit was then reviewed as netlists and
 waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The plan of the model bench,
 the calibration logic's start-up order and its flow had one more reading too (N1 to N8). The second landing was reviewed as netlists, tables and runs at crossings of the ranges (P1 to P6), and its
-revised plan by one more reading (Q1 to Q3). The third revision, a clamp from the collector to VB2 with a
-series-resistor input match, was read once more, with a schematic rebuild of the RF path (T1 to T6). The table keeps
+revised plan by one more reading (Q1 to Q3). A third revision, a clamp from the collector to VB2 with a
+series-resistor input match, was read once more with a schematic rebuild of the RF path (T1 to T6); it has
+not landed (doc/failures.rst), so its rows describe that version. The table keeps
 every finding with its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
 "CI" are the sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make
 review-*`` are the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs
@@ -442,7 +443,7 @@ marked **open**.
        schematic rebuild with 100 Ω in series), since the string's series resistance sets its voltage at
        84 mA.
      - fatal
-     - Four strings side by side.
+     - Four strings side by side (not landed).
      - ``signoff sim ... stress --corner fast_hot`` (extracted core, 220 Ω): one string 3.02 V, four strings
        2.642 V with 11.3 mA average in the clamp, settled.
    * - T2
@@ -463,7 +464,7 @@ marked **open**.
      - The clamp conducts in normal operation at 2.2 V: 6.0 mA average at fast_hot and 0 dBm, PAE 36.7 %
        against 53.2 % without it (schematic rebuild, 100 Ω).
      - minor
-     - The plan's "microamps" corrected; the model's table runs carry the clamp, so the model sees it.
+     - The plan's "microamps" corrected; the model's table runs carried the clamp, so the model saw it (not landed).
      - ``signoff sim ... tx --corner fast_hot`` (220 Ω, four strings): peak PAE 32.6 %, Pout 13.48 dBm at
        0 dBm.
    * - T5
@@ -486,7 +487,44 @@ marked **open**.
 Crossings
 ---------
 
-After the collector clamp and the 220 Ω series match, the RF path's shortest bench (sparam) and tx were run
+After the output trap's resistor was raised to 2.8 Ω, the output network's shortest bench (sparam) and tx
+were run once at crossings of the ranges that the five corners skip, with ``signoff sim`` on the extracted
+core and a scratch copy of the limits that holds these corners (not committed). sparam runs at −40 and
+85 °C at each. The first input network and the first Q2 bias were in place.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Crossing
+     - sparam
+     - tx
+   * - ff, bipolars bcs, passives bcs, 1.8 V, 85 °C (fast and hot at low supply)
+     - μ_min 1.117 (−40 °C) and 1.161, S21 8.8 and 5.1 dB
+     - Pout 8.55 dBm at 0 dBm, PAE peak 35.3 %, H2 −56.5 dBc, H3 −62.8 dBc, settled
+   * - ss, bipolars wcs, passives bcs, 2.2 V
+     - μ_min 1.117 and 1.161, S21 7.7 and 4.1 dB
+     - not run
+   * - ss, bipolars wcs, passives bcs, 1.8 V, −40 °C
+     - as slow_hot_fast_passives (sparam sets its own temperatures)
+     - Pout 11.05 dBm, PAE peak 44.0 %, H2 −56.5 dBc, H3 −63.9 dBc, Q1's least V_CE 0.29 V, settled
+   * - ff, bipolars bcs, passives wcs, 1.8 V, 85 °C
+     - **Miss**: the operating point was not found at 85 °C at the default gmin, nor at both
+       temperatures at a gmin of 1e-10 S (Newton met a NaN in a Q2 finger's self-heating node)
+     - **Miss**: stopped at the +2 dBm onset in the Q2 bias's multiplier transistor; the −5 and 0 dBm
+       steps had settled, with 11.79 dBm at 0 dBm and H2 −54.0 dBc
+   * - ff, bipolars bcs, passives wcs, 2.2 V
+     - μ_min 1.135 (−40 °C) and 1.170 (85 °C, at a gmin of 1e-10 S; the default gmin found no operating
+       point), S21 10.9 and 7.2 dB
+     - not run
+
+The two misses stand in signoff/pending under crossings. At 85 °C they are the stops met with more drive
+(doc/failures.rst), at a crossing that the corners do not reach.
+
+Crossings of the clamp version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the collector clamp and the 220 Ω series match in place (not landed), the RF path's shortest bench (sparam) and tx were run
 once at the crossings of the ranges that the five corners skip, with ``signoff sim`` on the extracted core
 and a scratch copy of the limits that holds these corners (not committed). sparam runs at −40 and 85 °C at
 each, so the crossings of passives against bipolars at both temperature ends are covered by its two runs
@@ -519,7 +557,7 @@ at each supply. tx reads Pout at 0 dBm of drive, and H2 and H3 at +8 dBm of outp
      - μ_min 1.135 and 1.171, S21 11.9 and 8.2 dB
      - Pout 15.66 dBm, PAE peak 41.5 %, H2 −56.6 dBc, H3 −53.5 dBc, settled
 
-The miss stands in signoff/pending under crossings. In the earlier 220 Ω run at fast_hot the logic rail's
+The miss is listed under crossings in signoff/pending. In the earlier 220 Ω run at fast_hot the logic rail's
 current moved because the idle comparator, left at its threshold by the code search, crossed it under
 drive (doc/failures.rst); at this crossing the waveform was not examined further. The tx runs at the two
 crossings at −40 °C took 1965 and 2016 CPU s with other runs on the machine, over the 20 CPU minutes of

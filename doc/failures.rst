@@ -488,9 +488,10 @@ the logic-rail current rose from 0.06 to 0.4 µA in the last window of the 0 dBm
 comparator, left at its threshold by the search, crossed it under drive; at tt the model's +8 dBm table
 plateau moved idd by 0.6 % between its windows in 600 ns; and stress stopped at the drive onset.
 At 330 Ω the rppd's wcs corner takes S21 at slow_hot to 5.0 dB, so the resistor trades the passives
-sensitivity of the termination for that of the resistor. None of these versions landed on its own. The
-220 Ω version landed later together with the collector clamp of the entry below, which bounds V_CB
-without a stiff VB2.
+sensitivity of the termination for that of the resistor. None of these versions has landed, so the macro
+keeps the first input network, and function, pout and vcb_q2 stand in signoff/pending. The 220 Ω version
+was tried again with the collector clamp of the entry below, which bounds V_CB without a stiff VB2, and
+has not landed either.
 
 Transients stop at strong onsets with a NaN in a self-heating node
 ------------------------------------------------------------------
@@ -503,9 +504,10 @@ multiplier's self-heating off the stop moved to a sense sliver. The same deck at
 through (1771 CPU s at slow_hot_fast_passives under full load, against about 650 s in CI), as stress already
 does. stress itself, at trtol=1, stopped at the +6 dBm onset with the 220 Ω input and with two stiffer Q2
 feeds (255 and 156 Ω, an Nx = 4 multiplier raised by 80 mV, 27 pF), and 50 Newton iterations a timepoint
-in place of 10 stopped it at the same time. Its cause is not found. With the collector clamp of the
-entry below, tx runs at trtol=1 between its fine windows, as stress does, and both ran through at every
-corner tried with the 220 Ω input.
+in place of 10 stopped it at the same time. Its cause is not found, so no fix has landed; with the
+first input network, which the macro keeps, tx and stress run through at their present tolerances in CI.
+With the collector clamp of the entry below and tx at trtol=1 between its fine windows, tx and stress ran
+through at every corner and crossing tried with the 220 Ω input.
 
 No operating point with fast bipolars and wcs passives at 85 °C
 ---------------------------------------------------------------
@@ -516,8 +518,8 @@ gmin of 1e-10 S for the operating point let the 2.2 V case converge without movi
 corners (tt and fast_hot read within 0.2 µA of Iq and 0.001 dB of S21), so sparam now uses it, but at 1.8 V
 it then failed at −40 °C as well. The cause is not found, so the 1.8 V crossing stays listed as a miss.
 
-A clamp from the collector to VB2 bounds V_CB
----------------------------------------------
+A clamp from the collector to VB2 bounds V_CB, but the model bench outgrows CI
+------------------------------------------------------------------------------
 Since a stiff VB2 could not source the trough current of the matched stages, V_CB was bounded where the
 row measures it: strings of three diode-connected npn13G2 (Nx = 10) from the collector to VB2, in a block
 of their own beside the core. One string reads 1.94 to 2.00 V at 0.1 mA and 2.45 to 2.54 V at 10 mA at
@@ -566,3 +568,16 @@ unsettled (idd 0.121 % apart between its windows): idd fell 7 % over the first 5
 by 0.03 to 0.07 % every 50 ns. The +8 dBm table plateau and the check's plateau were lengthened to
 1000 ns. That run took 4434 CPU s at tt with other runs on the machine.
 
+The whole version (clamp, 220 Ω input, tx from −9 dBm, model decks at trtol=1 with 1000 ns strong
+plateaus) went through ``bash .ci/run`` on a clean clone at commit ee77003. Every transistor row of tx,
+stress, powerup and sparam was met at its corners: V_CB 2.607 V at tt, 2.526 V at slow_hot and 2.642 V at
+fast_hot; Pout at 0 dBm in tx 9.91 dBm (slow_hot) to 13.97 dBm (tt), and 11.12 dBm at
+slow_hot_fast_passives; after calibration 9.69 to 13.92 dBm; peak PAE 32.6 % or more; H2 −52.1 dBc and H3
+−61.6 dBc or less; μ_min 1.117 or more. The model bench failed it. At slow_hot its +4 dBm table plateau
+of 500 ns ended unsettled (idd 0.105 % apart between the windows, a ring of about 100 ns decaying slowly),
+so the model rows had no figure there. Its +8 dBm table runs took 3170 CPU s at slow_hot, and 91 minutes
+into the run those of the three other corners were still going at 53 CPU minutes each, with the checks
+still to follow, so the run could not have ended within CI's two hours. The version was therefore taken back out of
+the macro. It needs shorter strong table runs before it can land: the fine step only in the windows once
+the bias transistors keep conducting, or fewer strong plateaus, and a +4 dBm plateau long enough for the
+ring at slow_hot.

@@ -32,15 +32,12 @@ def run_case(tmp_path, bank_ohm, drop=None):
     return figures
 
 
-def expected_share(bank_ohm, shunt_farad):
-    omega = 2 * math.pi * F0
-    coil = 1j * omega * 6.4e-9 + omega * 6.4e-9 / 40
-    shunt = 0.055 + 1 / (1j * omega * shunt_farad)
-    branch = 220 + bank_ohm
-    load = coil + shunt * branch / (shunt + branch)
-    current = 1 / (50 + load)
-    v_m1 = current * shunt * branch / (shunt + branch)
-    bank_current = v_m1 / branch
+def expected_share(bank_ohm, block_farad):
+    block = 0.055 + 1 / (1j * 2 * math.pi * F0 * block_farad)
+    branch = block + bank_ohm
+    load = 55 * branch / (55 + branch)
+    v_rfin = load / (50 + load)
+    bank_current = v_rfin / branch
     return 0.5 * abs(bank_current) ** 2 * bank_ohm / 2.5e-3
 
 
@@ -49,9 +46,9 @@ def test_share_matches_the_hand_answer(tmp_path, bank_ohm):
     print(f"running the known network with a {bank_ohm} ohm bank")
     figures = run_case(tmp_path, bank_ohm)
     assert figures["returncode"] == 0
-    assert "bank_share" in figures and "shunt_farad" in figures
-    expected = expected_share(bank_ohm, figures["shunt_farad"])
-    assert 0.4e-12 < figures["shunt_farad"] < 0.55e-12
+    assert "bank_share" in figures and "block_farad" in figures
+    expected = expected_share(bank_ohm, figures["block_farad"])
+    assert 0.5e-12 < figures["block_farad"] < 0.7e-12
     assert figures["bank_share"] == pytest.approx(expected, rel=0.01)
 
 
@@ -62,8 +59,8 @@ def test_share_grows_with_the_bank(tmp_path):
     assert large > 2 * small
 
 
-def test_missing_shunt_gives_no_share(tmp_path):
-    print("running the network without its shunt capacitor")
-    figures = run_case(tmp_path, 17, drop="xcshunt")
+def test_missing_block_gives_no_share(tmp_path):
+    print("running the network without its DC block")
+    figures = run_case(tmp_path, 17, drop="xcblock")
     assert "bank_share" not in figures
     assert figures["returncode"] != 0

@@ -14,7 +14,7 @@ import subprocess
 import sys
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
-CELLS = ("input_network", "core", "loop_caps", "sense_ref", "output_network", "bias", "opamp", "dac", "q2bias", "vcb_clamp",
+CELLS = ("input_network", "core", "loop_caps", "sense_ref", "output_network", "bias", "opamp", "dac", "q2bias",
          "level_shifter", "comparator", "coil")
 
 # The corners of the limits file: process, resistor/capacitor/HBT corner, VDD, temperature, logic rail

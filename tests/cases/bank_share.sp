@@ -1,13 +1,11 @@
 Bank share of a known network
 
 .lib cornerCAP.lib cap_typ
-.include ROOT/circuits/coil.spice
 
 * the bank share's names, around a resistive bank of BANK_OHM
 .subckt known_input rfin rfb vss
-xlseries rfin m1 coil l=6.4n
-xcshunt m1 vss cap_cmim w=17.7u l=17.7u
-rseries m1 rfb 220
+rterm rfin vss 55
+xcblock rfin rfb cap_cmim w=20u l=20u
 .ends known_input
 
 .subckt known_split rfin

@@ -25,7 +25,6 @@ The picture is drawn by `make layout-picture`.
                                                      collector ── L2 ── Cb ──┬── RFOUT (50 Ω)
                                                                              ├── output trap + 2.8 Ω
                                                                              └── damper (R + f0 tank)
-                                                     collector ── clamp, 3 junctions ──► VB2
 ```
 
 | Block | File | Content |
@@ -39,8 +38,7 @@ The picture is drawn by `make layout-picture`.
 | Comparator | `circuits/comparator.spice` | Two resistor-loaded NMOS preamplifiers, a gain stage and an output stage on the 1.2 V rail |
 | Level shifters | `circuits/level_shifter.spice` | Ratioed NMOS pull-down against a long PMOS load, then one inverter on VDD; six instances |
 | Bias mirrors | `circuits/bias.spice` | IREF diode, the reference sink for R_ref, the DAC reference and the block bias currents |
-| Input network | `circuits/input_network.spice` | Off-chip series coil, shunt cap_cmim and 220 Ω of rppd into the RF bus, with 50 Ω and an f0 tank across RFIN to damp it away from f0 |
-| Collector clamp | `circuits/vcb_clamp.spice` | Four strings of three diode-connected npn13G2 (Nx = 10) from the collector to VB2, which bound Q2's collector-base voltage in overdrive |
+| Input network | `circuits/input_network.spice` | 55 Ω termination, 0.6 pF series block and a DC bleed |
 | Output network | `circuits/output_network.spice` | Choke, collector traps, collector damper (20 Ω in series with an f0 tank), series L2 and Cb, output trap with 2.8 Ω of rsil, output damper |
 | Coil | `circuits/coil.spice` | Off-chip inductor, L in series with ω0·L/40 |
 | Top level | `circuits/mekra_trap.spice` | Connects the blocks and the co-simulated SAR |
