@@ -569,7 +569,8 @@ by 0.03 to 0.07 % every 50 ns. The +8 dBm table plateau and the check's plateau 
 1000 ns. That run took 4434 CPU s at tt with other runs on the machine.
 
 The whole version (clamp, 220 Ω input, tx from −9 dBm, model decks at trtol=1 with 1000 ns strong
-plateaus) went through ``bash .ci/run`` on a clean clone at commit ee77003. Every transistor row of tx,
+plateaus) ran in ``bash .ci/run`` on a clean clone at commit ee77003 until the run was stopped by hand
+after 92 minutes. Every transistor row of tx,
 stress, powerup and sparam was met at its corners: V_CB 2.607 V at tt, 2.526 V at slow_hot and 2.642 V at
 fast_hot; Pout at 0 dBm in tx 9.91 dBm (slow_hot) to 13.97 dBm (tt), and 11.12 dBm at
 slow_hot_fast_passives; after calibration 9.69 to 13.92 dBm; peak PAE 32.6 % or more; H2 −52.1 dBc and H3
