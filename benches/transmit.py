@@ -25,6 +25,10 @@ SUPPLY_FLOOR_A = 1e-6
 
 SUPPLIES = (("icc", "vcc"), ("idd", "vdd"), ("iddl", "vddl"), ("iiref", "viref"))
 
+# Settling of the bank current, the collector supply's current through the choke
+SETTLE_TOL_REL = 5e-4
+ENVELOPE_POINTS = 32
+
 
 class MeasureError(Exception):
     pass
@@ -133,6 +137,50 @@ def window_figures(table, start, stop, f0=F0):
     return out
 
 
+def settle_time(time, values, start, final, tolerance_rel=SETTLE_TOL_REL):
+    """Time after start from which values stay within tolerance_rel of final, or None if the last
+    sample is still outside. The crossing is interpolated between the last sample outside and the next."""
+    bound = tolerance_rel * abs(final)
+    after = np.nonzero(time >= start)[0]
+    if after.size == 0:
+        raise MeasureError(f"no sample after {start:.4g} s")
+    outside = after[np.abs(values[after] - final) > bound]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        return None
+    before, after_value = values[last] - final, values[last + 1] - final
+    edge = bound if before > 0 else -bound
+    fraction = (before - edge) / (before - after_value) if before != after_value else 1.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
+
+
+def envelope(time, values, start, stop, periods=WINDOW_PERIODS, f0=F0, per_period=ENVELOPE_POINTS):
+    """Means of values over the periods before each whole period from start + periods/f0 to stop,
+    on the four-point interpolation of the record, so no harmonic of the carrier leaks into them."""
+    count = int(math.floor((stop - start) * f0 + 1e-9))
+    if count < periods:
+        raise MeasureError("plateau shorter than one envelope window")
+    grid = start + np.arange(count * per_period) / (f0 * per_period)
+    samples = resample(time, values, grid[0], grid[-1] + 1 / (f0 * per_period), len(grid))
+    sums = np.concatenate(([0.0], np.cumsum(samples)))
+    span = periods * per_period
+    ends = np.arange(span, len(samples) + 1, per_period)
+    means = (sums[ends] - sums[ends - span]) / span
+    return start + ends / (f0 * per_period), means
+
+
+def envelope_settle(table, start, stop, gap, name="icc", f0=F0):
+    """Time after start from which the 10-period envelope of name stays within SETTLE_TOL_REL of its
+    last window, or None where that leaves less than gap before the end of the plateau."""
+    ends, means = envelope(table["time"], table[name], start, stop, f0=f0)
+    settled = settle_time(ends, means, start, means[-1])
+    if settled is None or start + settled > stop - gap:
+        return None
+    return settled
+
+
 def unsettled(early, late):
     """Reasons why two windows disagree under the settled-envelope rule."""
     reasons = []
@@ -200,6 +248,8 @@ def drive_steps(table, loop_tau=LOOP_TAU_S, f0=F0):
         late["steps_per_period"] = steps_per_period(table["time"], start, stop, f0)
         late["window_steps_per_period"] = steps_per_period(table["time"], *window(stop, f0=f0), f0)
         late["unsettled"] = unsettled(early, late)
+        if "icc" in table:
+            late["envelope_settle_s"] = envelope_settle(table, start, stop, gap, f0=f0)
         results.append(late)
 
     quiescent = None
@@ -244,10 +294,25 @@ def window_extreme(table, name, stop, f0=F0, largest=True):
 def report_steps(steps):
     for step in steps:
         state = "settled" if not step["unsettled"] else "UNSETTLED (" + "; ".join(step["unsettled"]) + ")"
+        settle = step.get("envelope_settle_s")
+        envelope_text = f", envelope in {1e9 * settle:.0f} ns" if settle is not None else ", envelope not held"
         print(f"step {step['pavs_dbm']:+6.2f} dBm in: Pout {step['pout_dbm']:+6.2f} dBm, "
               f"PAE {step['pae_pct']:5.1f} %, H2 {step['h2_dbc']:6.1f} dBc, H3 {step['h3_dbc']:6.1f} dBc, "
               f"Pdc {1e3 * step['pdc_w']:6.2f} mW, {step['steps_per_period']:.0f} steps a period "
-              f"({step['window_steps_per_period']:.0f} in the window), {state}")
+              f"({step['window_steps_per_period']:.0f} in the window){envelope_text}, {state}")
+
+
+def add_envelope_settle(figures, steps):
+    """Each step's envelope settling time, and the largest over the steps. A step whose envelope was not
+    held for the settled-envelope gap before its end has no figure, and then neither has the largest."""
+    times = [step.get("envelope_settle_s") for step in steps]
+    for step, time in zip(steps, times):
+        if time is not None:
+            figures[steps_name(step["pavs_dbm"]).replace("steps_per_period", "envelope_settle_ns")] = 1e9 * time
+    if any(time is None for time in times):
+        print(f"transmit: {times.count(None)} step(s) with no held envelope, so envelope_settle_ns is not printed")
+    else:
+        figures["envelope_settle_ns"] = 1e9 * max(times)
 
 
 def require_settled(steps):
@@ -266,6 +331,7 @@ def measure_tx(table, loop_tau):
         "h2_dbc": at_output(steps, 8.0, "h2_dbc"),
         "h3_dbc": at_output(steps, 8.0, "h3_dbc"),
     }
+    add_envelope_settle(figures, steps)
     for step in steps:
         figures[steps_name(step["pavs_dbm"])] = step["steps_per_period"]
         figures[steps_name(step["pavs_dbm"]) + "_window"] = step["window_steps_per_period"]
@@ -294,6 +360,8 @@ def measure_stress(table, loop_tau):
     figures = {"vcb_q2_v": float(np.max(table["col"][chosen] - table["vb2"][chosen]))}
     figures["steps_per_period"] = step["steps_per_period"]
     figures["steps_per_period_window"] = step["window_steps_per_period"]
+    if step.get("envelope_settle_s") is not None:
+        figures["envelope_settle_ns"] = 1e9 * step["envelope_settle_s"]
 
     # collector spectrum at f0 and where the traps and choke used to ring
     figures["col_f0_v"] = abs(tone(time, table["col"], start, stop, 1))
@@ -338,6 +406,7 @@ def measure_powerup(table, loop_tau, iq_min_ma, iq_max_ma):
     figures["cal_done"] = 1 if done > float(np.max(table["vddl"])) / 2 else 0
     for step in steps:
         figures[steps_name(step["pavs_dbm"])] = step["steps_per_period"]
+    add_envelope_settle(figures, steps)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
