@@ -30,9 +30,9 @@ The picture is drawn by `make layout-picture`.
 | Block | File | Content |
 |---|---|---|
 | Core (drawn) | `circuits/core.spice`, `layout/core.py` | 32 Q1 fingers (npn13G2, Nx = 4) with their Q2 cascode fingers and coupling capacitors, 32 sense slivers (Nx = 1) and the sense cascode, 4 replica devices, ballasts, a shorted dummy finger at each end; 732.7 × 86.6 µm |
-| Loop capacitors | `circuits/loop_caps.spice` | The 15 pF Miller capacitor and the 8 pF bias-line bypass |
+| Loop capacitors | `circuits/loop_caps.spice` | The 45 pF Miller capacitor with its 173 Ω zero-nulling resistor, and the 8 pF bias-line bypass |
 | Sense load and reference | `circuits/sense_ref.spice` | The rsil sense load and R_ref |
-| Q1 bias op-amp | `circuits/opamp.spice` | Single-stage NMOS-input op-amp with a fast-growing PMOS output and a slow helper |
+| Q1 bias op-amp | `circuits/opamp.spice` | Folded NMOS-input op-amp whose fold drives a 1:10 PMOS mirror onto the bias line, with a 100 µA standing pull-down |
 | Q2 bias | `circuits/q2bias.spice` | V_BE multiplier with an rsil/rppd ratio and a cap_cmim bypass |
 | Trim DAC | `circuits/dac.spice` | 6-bit binary current-steering PMOS DAC with a fixed part of 0.68 of nominal |
 | Comparator | `circuits/comparator.spice` | Two resistor-loaded NMOS preamplifiers, a gain stage and an output stage on the 1.2 V rail |
