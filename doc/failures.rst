@@ -32,6 +32,18 @@ rhigh stalled the operating point
 ---------------------------------
 An rhigh resistor in the helper filter stopped the operating point at 2.2 V. It is rppd now.
 
+Filtered helper left a slow tail
+--------------------------------
+The helper's gate, filtered through 200 kΩ into 10 pF, made a pole-zero doublet near 70 kHz inside the 3 MHz
+loop. After 0.14 mA was drawn from the bias line with no carrier (bias_step, extracted core), the bank current
+took 0.48 to 2.06 µs to stay within 0.05 % of its final value, and with the helper's gate tied off the output
+device alone raised the crossover to 5.3 to 6.6 MHz. The helper is gone. The fold now drives a 1:10 PMOS mirror
+with a 100 µA standing pull-down, so the output current is the diode's times ten at any load and the crossover
+does not move with the base current (loop bench with 0.15 mA drawn: 5.08 against 5.06 MHz at fast_hot and
+85 °C). The Miller capacitor is 45 pF with a 173 Ω nulling resistor, and the same step settles in 131 to 256 ns.
+The price of a transconductance that does not grow with the load is a DC shift of the replica collector of
+about 0.1 V for 0.15 mA, which takes the DAC's margin from 0.19 to 0.09 V at slow_hot and 85 °C.
+
 Q2 bias temperature slope
 -------------------------
 A plain V_BE multiplier fell 2.5 mV/K, and an all-rsil top resistor was flat. A mixed rsil and rppd top
