@@ -27,6 +27,14 @@ SUPPLIES = (("icc", "vcc"), ("idd", "vdd"), ("iddl", "vddl"), ("iiref", "viref")
 
 # Settling of the bank current, the collector supply's current through the choke
 SETTLE_TOL_REL = 5e-4
+# A drive step's envelope is read from the step to the lead-in of its early window, at the step that the
+# deck runs there, and held against its own value at that end: the fine windows read the bank current 0.1
+# to 1 % away from a coarser step between them (tx at slow_hot: 0.45 to 1.0 % at the default tolerance,
+# 0.08 to 0.20 % at trtol=1), a bias of the step and not a motion of the envelope, which the windows' own
+# rule then holds at the fine step. The envelope must stay within the tolerance for ENVELOPE_HOLD_S before
+# that end. The guard clears the smooth edges of the fine gate.
+ENVELOPE_HOLD_S = 50e-9
+ENVELOPE_GUARD_S = 1e-9
 ENVELOPE_POINTS = 32
 
 
@@ -172,11 +180,14 @@ def envelope(time, values, start, stop, periods=WINDOW_PERIODS, f0=F0, per_perio
 
 
 def envelope_settle(table, start, stop, gap, name="icc", f0=F0):
-    """Time after start from which the 10-period envelope of name stays within SETTLE_TOL_REL of its
-    last window, or None where that leaves less than gap before the end of the plateau."""
-    ends, means = envelope(table["time"], table[name], start, stop, f0=f0)
+    """Time after start from which the 10-period envelope of name stays within SETTLE_TOL_REL of its value
+    at the lead-in of the early window, or None where it is not held for ENVELOPE_HOLD_S before that."""
+    end = stop - gap - 2 * WINDOW_PERIODS / f0 - ENVELOPE_GUARD_S
+    if end - start < WINDOW_PERIODS / f0 + ENVELOPE_HOLD_S:
+        return None
+    ends, means = envelope(table["time"], table[name], start, end, f0=f0)
     settled = settle_time(ends, means, start, means[-1])
-    if settled is None or start + settled > stop - gap:
+    if settled is None or start + settled > end - ENVELOPE_HOLD_S:
         return None
     return settled
 
