@@ -13,6 +13,10 @@ rcode2 code2_src code2 1k
 rcode3 code3_src code3 1k
 rcode4 code4_src code4 1k
 rcode5 code5_src code5 1k
+
+* hold the comparator awake through the search, as CAL_DONE does
+vpark park_src 0 0
+rpark park_src park 1k
 .csparam vlogic_cs = {vlogic}
 
 * Search the code as the SAR does, one trial a microsecond from 2 us, reading the macro's own comparator.
@@ -36,12 +40,13 @@ while code_bit >= 0
   let code_bit = code_bit - 1
 end
 
-* apply the final code
+* apply the final code and park the comparator
 let code_index = 0
 while code_index <= 5
   let code_level = vlogic_cs*(floor(code_value/2^code_index) - 2*floor(code_value/2^(code_index+1)))
   alter vcode$&code_index dc = $&code_level
   let code_index = code_index + 1
 end
+alter vpark dc = $&vlogic_cs
 echo "code = $&code_value"
 .endc

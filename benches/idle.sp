@@ -7,7 +7,7 @@ idle: quiescent supply power
 rsource RFIN 0 50
 rload RFOUT 0 50
 
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
 * keep only what the search and the measures read
 .save v(comp) v(vdd) v(vddl) v(iref) i(vcc) i(vdd) i(vddl)

@@ -11,7 +11,7 @@ rload RFOUT 0 50
 * A plain voltage break reads wrong at this high-impedance node.
 vinject opout bline dc 0 ac 1
 iinject 0 bline dc 0 ac 0
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline mekra_trap_split
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline park mekra_trap_split
 
 * Keep only the comparator output through the start-up, which the search reads. The delete before
 * the operating point clears this list, so the small-signal runs keep every vector.

@@ -11,7 +11,7 @@ rload RFOUT 0 50
 
 * The code is searched through the macro's own comparator in the control section, as tx does. The
 * co-simulated logic would hold the whole run at trtol = 1, about 150 steps a period at +4 dBm.
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
 .param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc

@@ -1,8 +1,8 @@
 * RF path with its bias feed, for the model's tables
 
 * Everything between RFIN and RFOUT and every block that biases it, as in the macro's top level. The
-* comparator and the level shifters are left out: the deck sets the DAC switches itself, and a diode
-* like the comparator's own takes its bias current.
+* comparator and the level shifters are left out: the deck sets the DAC switches itself, and the bias
+* block's comparator leg sees the comparator parked, as in the macro once CAL_DONE is high.
 
 * supplies ramped from zero, as in every bench
 vcc VCC 0 dc {vdd} pwl(0 0 1u {vdd})
@@ -21,16 +21,16 @@ xcore col rfb bline vb2 rep_c sense 0 core
 xoutput col RFOUT VCC 0 output_network
 
 * bias feed
-xbias IREF ibias_comp ref vref ibias_amp idac VDD 0 bias
+xbias IREF ibias_comp ref vref ibias_amp idac VDD VDD 0 bias
 xopamp rep_c vref bline ibias_amp VDD 0 opamp
 xloopcaps rep_c bline 0 loop_caps
 xdac b0 b1 b2 b3 b4 b5 b0_n b1_n b2_n b3_n b4_n b5_n rep_c idac VDD 0 dac
 xq2bias vb2 VDD 0 q2bias
 xsenseref sense ref VDD 0 sense_ref
 
-* The comparator's own bias diode (8/2 um, as in the comparator), so the bias block's comparator leg
-* carries its 10 uA into the same load as in the macro
+* the parked comparator's bias diode and its grounding switch, as in the comparator
 xcompdiode ibias_comp ibias_comp 0 0 sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xcomppark ibias_comp VDD 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * DAC switch gates, each through the output resistance of a level shifter's inverter
 vbit0 b0_src 0 0

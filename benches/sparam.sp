@@ -7,7 +7,7 @@ sparam: S-parameters and Rollett mu at the quiescent point
 vport1 RFIN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RFOUT 0 dc 0 ac 1 portnum 2 z0 50
 
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
 * Keep only the comparator output through the start-up, which the search reads. The delete before
 * the operating point clears this list, so the small-signal runs keep every vector.

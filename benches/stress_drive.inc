@@ -11,7 +11,7 @@ rload RFOUT 0 50
 * The split top level brings the op-amp output out, so a 0 V source reads the current that it
 * sources into the bias line.
 vsense opout bline 0
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline mekra_trap_split
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline park mekra_trap_split
 
 .param run_time = 9.751u
 

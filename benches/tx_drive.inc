@@ -18,7 +18,7 @@ bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
 rload RFOUT 0 50
 
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
 * Fine steps where transmit.py reads, the default tolerance between: see fine_windows.inc. At the
 * default tolerance throughout (about 20 steps a period) Pout reads 0.35 dB and H2 nearly 20 dB off, and

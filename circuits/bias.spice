@@ -1,6 +1,6 @@
 * Reference mirrors
 
-.subckt bias iref ibias_comp isink_ref vref ibias_amp isink_dac vdd vss
+.subckt bias iref ibias_comp isink_ref vref ibias_amp isink_dac park vdd vss
 
 * take the reference
 xmd iref iref vss vss sg13_hv_nmos w=100u l=5u ng=5 as=34p ad=34p ps=210u pd=210u ; five 10 uA units, 500 um2 for the trim reference
@@ -23,7 +23,12 @@ xmdac isink_dac iref vss vss sg13_hv_nmos w=100u l=5u ng=5 as=34p ad=34p ps=210u
 xmpn pgate iref vss vss sg13_hv_nmos w=40u l=5u ng=2 as=13.6p ad=13.6p ps=82u pd=82u ; two units, 20 uA
 xmpd pgate pgate vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=42u pd=42u ; 20 uA diode, 10 uA per 10u/2u unit
 xmpa ibias_amp pgate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21u pd=21u ; 10 uA into the amplifier diode
-xmpc ibias_comp pgate vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21u pd=21u ; 10 uA into the comparator diode
+xmpc ibias_comp pgate feed_comp vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=21u pd=21u ; 10 uA into the comparator diode
+
+* cut the comparator feed while parked
+* The switch sits in the source, so the drop that it adds at 10 uA takes V_GS from the copy. It is wide for
+* that reason. While it is off, its drain still reaches the grounded comparator diode through the copy.
+xmpcs feed_comp park vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; 40u holds the drop near 2 mV at 10 uA, which costs the copy under 2 % of its current
 
 * divide the replica collector reference
 xrt vdd vref vss rppd w=1u l=107.4u b=0 ; 28 kohm

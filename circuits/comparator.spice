@@ -1,6 +1,6 @@
 * Trim comparator
 
-.subckt comparator inp inn out ibias vddl vdd vss
+.subckt comparator inp inn out ibias park park_n vddl vdd vss
 
 * bias mirror
 xmbias ibias ibias vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; low Vdsat, the tails keep 0.45 V at 1.8 V and -40 C
@@ -37,5 +37,13 @@ xminv1n third second vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps
 xminv1p third second vddl vddl sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for a mid-rail threshold
 xminv2n out third vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the logic input
 xminv2p out third vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
+
+* park while the macro transmits
+* Grounding the diode turns off every tail and the sink. The gain stage's input is then held at vdd, so
+* its PMOS stays off instead of resting at whatever the leakage of the idle mirror leaves, and its output
+* is held at ground, so both inverters rest and out stays low.
+xmparkb ibias park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; under 50 mV against the whole 10 uA feed, a few fF on the diode
+xmparkf first park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds a node that carries only leakage
+xmparks second park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds a node that carries only leakage
 
 .ends comparator

@@ -1,7 +1,7 @@
 * mekra-trap top level
 
 * Analog macro with the op-amp output brought out beside the bias line, for the loop bench
-.subckt mekra_trap_split rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp opout bline
+.subckt mekra_trap_split rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp opout bline park
 
 * RF path
 xinput rfin rfb vss input_network
@@ -9,7 +9,7 @@ xcore col rfb bline vb2 rep_c sense vss core
 xoutput col rfout vcc vss output_network
 
 * bias loop
-xbias iref ibias_comp ref vref ibias_amp idac vdd vss bias
+xbias iref ibias_comp ref vref ibias_amp idac park_vdd vdd vss bias
 xopamp rep_c vref opout ibias_amp vdd vss opamp
 xloopcaps rep_c bline vss loop_caps
 xdac b0 b1 b2 b3 b4 b5 b0_n b1_n b2_n b3_n b4_n b5_n rep_c idac vdd vss dac
@@ -23,18 +23,21 @@ xshift3 code3 b3 b3_n vddl vdd vss level_shifter
 xshift4 code4 b4 b4_n vddl vdd vss level_shifter
 xshift5 code5 b5 b5_n vddl vdd vss level_shifter
 xsenseref sense ref vdd vss sense_ref
-xcomparator sense ref comp ibias_comp vddl vdd vss comparator
+xcomparator sense ref comp ibias_comp park_vdd park_vdd_n vddl vdd vss comparator
+
+* park the comparator once the code is final
+xshiftpark park park_vdd park_vdd_n vddl vdd vss level_shifter
 
 .ends mekra_trap_split
 
 * Analog macro with the code inputs as pins
-.subckt mekra_trap_analog rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp
-xsplit rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp bline bline mekra_trap_split
+.subckt mekra_trap_analog rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp park
+xsplit rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp bline bline park mekra_trap_split
 .ends mekra_trap_analog
 
 * Whole macro with the calibration logic co-simulated
 .subckt mekra_trap rfin rfout vcc vdd vddl vss iref clk cal_en rst_n cal_done
-xanalog rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+xanalog rfin rfout vcc vdd vddl vss iref code0 code1 code2 code3 code4 code5 comp cal_done mekra_trap_analog
 
 * bridge into the logic at one threshold, so no unknown enters
 aenter [comp cal_en rst_n clk] [comp_d cal_en_d rst_n_d clk_d] enter_logic

@@ -7,7 +7,7 @@ dac_step: bias loop response to a 1-LSB DAC step
 rsource RFIN 0 50
 rload RFOUT 0 50
 
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp mekra_trap_analog
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
 * stops for the two steps, registered before the start-up transient
 .control
