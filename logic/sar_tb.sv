@@ -63,6 +63,7 @@ module sar_tb;
 
     trim_path #(.SEED(17)) model (
         .code        (code),
+        .cal_done    (cal_done),
         .mismatch    (mismatch),
         .offset      (offset),
         .ramp_start  (ramp_start),
@@ -146,7 +147,13 @@ module sar_tb;
         #1;
         if (rst_n === 1'b1) begin
             if (lowest_bit(code) == lowest_bit(code_before) - 1 || (cal_done && !done_before)) begin
-                if (decisions == 0) first_decision = edge_time;
+                if (decisions == 0) begin
+                    first_decision = edge_time;
+                    if (edge_time - model.wake_start < 2.0 * PERIOD - 1.0)
+                        fail($sformatf("first bit decided %0.3f us after the comparator was woken",
+                                       (edge_time - model.wake_start) / 1000.0));
+                end
+                if (done_before === 1'b1) fail("bit decided on a parked comparator");
                 decisions++;
                 if (settle_before > settle_search) settle_search = settle_before;
                 if (settle_before > settle_worst) settle_worst = settle_before;
@@ -334,7 +341,8 @@ module sar_tb;
         release_enable();
         @(negedge clk) cal_en = 1'b1;
         expect_search(16);
-        $display("checked two new searches after the enable was dropped");
+        $display("checked two recalibrations after CAL_DONE, each woke the comparator %0.1f us before its first bit",
+                 (first_decision - model.wake_start) / 1000.0);
 
         // pulse the enable between edges, where no flop sees it
         label = "enable glitch between edges";

@@ -6,6 +6,7 @@ module trim_path #(
     parameter int SEED = 1
 ) (
     input  logic [5:0] code,
+    input  logic       cal_done,
     input  real        mismatch,
     input  real        offset,
     input  real        ramp_start,
@@ -46,6 +47,9 @@ module trim_path #(
     localparam real SHORT_FAST_TAU = 1000.0 / $ln(SHORT_AT_END / SHORT_AFTER_1US);
     localparam real SHORT_SLOW_TAU = 500.0 / $ln(SHORT_AFTER_1US / SHORT_AFTER_1US5);
 
+    // Comparator out of park, with 0.25 LSB on its input: 70 to 78 ns over the corners
+    localparam real WAKE_TIME = 100.0;
+
     // rail at tt and update step
     localparam real SUPPLY = 2.0;
     localparam real STEP = 10.0;
@@ -53,6 +57,7 @@ module trim_path #(
     real units_from = FIXED_UNITS + 32.0;
     real units_to = FIXED_UNITS + 32.0;
     real change_time = 0.0;
+    real wake_start = 0.0;
     int  seed = SEED;
 
     initial comp = 1'b0;
@@ -65,6 +70,11 @@ module trim_path #(
     // settled comparator input in LSB, positive while the current is below the threshold
     function automatic real settled_input_lsb(input logic [5:0] trial);
         return (REFERENCE_LOAD * IREF - SENSE_SHARE * SENSE_LOAD * settled_current(trial) + offset) / LSB_VOLTS;
+    endfunction
+
+    // awake once CAL_DONE has been low for the wake time
+    function automatic bit awake(input real now);
+        return cal_done !== 1'b1 && now >= wake_start + WAKE_TIME;
     endfunction
 
     // share of the full supply
@@ -103,8 +113,10 @@ module trim_path #(
         error = SENSE_SHARE * SENSE_LOAD * (bank_current - settled_current(code));
         settle_lsb = (error < 0.0 ? -error : error) / LSB_VOLTS;
 
-        // Draw a random decision until the supply is up, because the comparator output means nothing then.
-        if (share < 1.0) comp = $random(seed) % 2 != 0;
+        // Hold the output low while parked. Draw a random decision until the supply is up, because the
+        // comparator output means nothing then.
+        if (!awake(now)) comp = 1'b0;
+        else if (share < 1.0) comp = $random(seed) % 2 != 0;
         else comp = sense - reference + offset > 0.0;
     endtask
 
@@ -116,6 +128,12 @@ module trim_path #(
             change_time = $realtime;
             update();
         end
+
+    // park with CAL_DONE and wake when it falls
+    always @(cal_done) begin
+        if (cal_done === 1'b0) wake_start = $realtime;
+        update();
+    end
 
     // Update half a step off the clock grid, so no update shares a time with a clock edge.
     initial begin
