@@ -7,7 +7,7 @@ CONFIG := signoff/mekra_trap.toml
 BUILD := build
 PYTHON ?= python3
 
-.PHONY: all deps logic flow model plots layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half review-stress-quarter
+.PHONY: all deps logic flow model plots layout layout-picture network powerup signoff test clean review review-dac-step review-trim-residue review-trim-1meg review-tx-continued review-tx-half review-stress-half review-stress-quarter review-recal
 
 all: logic layout
 
@@ -102,6 +102,12 @@ review-stress-half: all $(REVIEW)/extracted/core.spice
 	python3 benches/review/run.py benches/review/stress_half.sp $(REVIEW)/stress_half --corner tt --vdd 2.2 --temp 85 \
 		--extracted $(REVIEW)/extracted/core.spice
 	SIGNOFF_DIR=$(REVIEW)/stress_half python3 benches/transmit.py stress
+
+# calibrate, drop CAL_EN after CAL_DONE and raise it again, at slow_cold without mismatch (not in review)
+review-recal: all $(REVIEW)/extracted/core.spice
+	python3 benches/review/run.py benches/review/recal.sp $(REVIEW)/recal --corner slow_cold \
+		--extracted $(REVIEW)/extracted/core.spice
+	grep -E '^(code_first|code_second|same_code|searched_twice|comp_parked) = ' $(REVIEW)/recal/run.log
 
 # the stress deck at a quarter of the step, over two hours of one core (not in review)
 review-stress-quarter: all $(REVIEW)/extracted/core.spice
