@@ -18,7 +18,10 @@ Operation
 You power the macro up, hold RST_N low until VDDL is up, and raise CAL_EN. The search then holds the DAC at
 mid-code while the bias settles, decides one bit a clock cycle, and raises CAL_DONE with the final code.
 From then on the code holds until the next reset or the next rising edge of CAL_EN, and the macro
-amplifies whatever you drive into RFIN.
+amplifies whatever you drive into RFIN. While CAL_DONE is high the comparator is parked, with its stages
+and their bias off and its output held low, so nothing of the calibration path switches beside the RF
+path. A new rising edge of CAL_EN clears CAL_DONE as its search starts, which wakes the comparator two
+cycles before its first decision.
 
 .. list-table:: Pins
    :header-rows: 1

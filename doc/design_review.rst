@@ -7,7 +7,9 @@ waveforms (L1 to L6), and the revised plan by one more reading (M1 to M5). The p
 the calibration logic's start-up order and its flow had one more reading too (N1 to N8). The second landing was reviewed as netlists, tables and runs at crossings of the ranges (P1 to P6), and its
 revised plan by one more reading (Q1 to Q3). A third revision, a clamp from the collector to VB2 with a
 series-resistor input match, was read once more with a schematic rebuild of the RF path (T1 to T6); it has
-not landed (doc/failures.rst), so its rows describe that version. The table keeps
+not landed (doc/failures.rst), so its rows describe that version. The third landing was then read as
+netlists with runs (W1 to W5), and its revision once more by hand (U1 to U7). Of these, the rows below hold
+those that a landed change covers. The table keeps
 every finding with its failing case, its severity, the fix taken and the run that covers it, with that run's result. Runs named
 "CI" are the sign-off run of ``bash .ci/run`` (``signoff run signoff/mekra_trap.toml``); runs named ``make
 review-*`` are the review decks in ``benches/review``, run at one corner with the kit's corner libraries; runs
@@ -483,6 +485,37 @@ marked **open**.
        run. The output power at 0 dBm is held instead. **Open**, under drive in signoff/pending.
      - ``signoff sim ... sparam`` at five corners and both temperatures (220 Ω): S21 6.64 to 12.58 dB,
        S11 −19.4 dB or less, μ_min 1.117 to 1.174, bank share 0.047 to 0.075.
+   * - W2
+     - After the search the comparator rests at its threshold and toggles under drive. In the 220 Ω version
+       the logic-rail current rose from 0.06 to 0.4 µA in the last window of tx's 0 dBm plateau at fast_hot,
+       and in the clamp version it moved 3.9 % between the windows of a +2 dBm step at a crossing, so those
+       steps printed no figure.
+     - serious
+     - The comparator is parked while CAL_DONE is high. A seventh level shifter takes CAL_DONE to a park
+       signal on VDD, which grounds the comparator's bias diode (every tail and the sink off), holds the
+       gain stage's input at VDD and its output at ground (out low), and opens a 40 µm PMOS in the source
+       of the comparator's 10 µA feed in the bias block. A new CAL_EN clears CAL_DONE as its search
+       starts, two cycles before the first decision. The code-search decks raise park with the final code,
+       and the model's RF path sees the comparator parked.
+     - ``signoff sim ... idle --corner tt``: pq 17.374 mW before, 17.277 mW after, idd 3.1578 and
+       3.1096 mA, iddl under 1 pA in both. ``signoff sim ... trim`` without mismatch: code 34, Iq
+       5.4844 mA, 11 cycles, 0.0086 LSB at slow_cold and code 35, 5.5184 mA, 11 cycles, 0.0083 LSB at
+       fast_hot, before and after. ``signoff sim ... tx --corner fast_hot``: every step settled before and
+       after, iddl within 0.1 nA in both windows of each step, idd 49 µA lower, Pout 8.623 and 8.617 dBm at
+       0 dBm. The landed input network did not toggle the comparator at fast_hot, so this run shows the
+       quiet rail and not the fault. Recalibration deck (``benches/review/recal.sp``) at slow_cold through
+       ``signoff sim`` on a scratch configuration that lists it as a bench: code 34 both times without
+       mismatch, and the same code both times in 15 of 16 samples. In sample 6 the first search ended on
+       33 and the second on 34, because its bit-1 trial read 0.32 and 0.36 mV at the comparator input
+       against a threshold between the two, about 0.01 LSB apart.
+   * - U7
+     - Holding the comparator's output low stops only what the logic sees. The stages on VDD would still
+       toggle at the threshold beside the RF path.
+     - serious
+     - As W2. The stages and their bias are off while parked, as well as the output held low.
+     - ``signoff sim ... idle --corner tt``: the VDD current falls by 48 µA, the comparator's 50 µA less
+       about 2 µA that the park level shifter draws with its input high. ``make review-recal``: code 34
+       both times, the comparator's output low between the two searches.
 
 Crossings
 ---------

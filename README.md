@@ -35,16 +35,16 @@ The picture is drawn by `make layout-picture`.
 | Q1 bias op-amp | `circuits/opamp.spice` | Single-stage NMOS-input op-amp with a fast-growing PMOS output and a slow helper |
 | Q2 bias | `circuits/q2bias.spice` | V_BE multiplier with an rsil/rppd ratio and a cap_cmim bypass |
 | Trim DAC | `circuits/dac.spice` | 6-bit binary current-steering PMOS DAC with a fixed part of 0.68 of nominal |
-| Comparator | `circuits/comparator.spice` | Two resistor-loaded NMOS preamplifiers, a gain stage and an output stage on the 1.2 V rail |
-| Level shifters | `circuits/level_shifter.spice` | Ratioed NMOS pull-down against a long PMOS load, then one inverter on VDD; six instances |
-| Bias mirrors | `circuits/bias.spice` | IREF diode, the reference sink for R_ref, the DAC reference and the block bias currents |
+| Comparator | `circuits/comparator.spice` | Two resistor-loaded NMOS preamplifiers, a gain stage and an output stage on the 1.2 V rail; parked from CAL_DONE with its stages off and its output low |
+| Level shifters | `circuits/level_shifter.spice` | Ratioed NMOS pull-down against a long PMOS load, then one inverter on VDD; six instances for the code and one that takes CAL_DONE to the comparator's park signal |
+| Bias mirrors | `circuits/bias.spice` | IREF diode, the reference sink for R_ref, the DAC reference and the block bias currents, with the comparator's feed cut while it is parked |
 | Input network | `circuits/input_network.spice` | 55 Ω termination, 0.6 pF series block and a DC bleed |
 | Output network | `circuits/output_network.spice` | Choke, collector traps, collector damper (20 Ω in series with an f0 tank), series L2 and Cb, output trap with 2.8 Ω of rsil, output damper |
 | Coil | `circuits/coil.spice` | Off-chip inductor, L in series with ω0·L/40 |
 | Top level | `circuits/mekra_trap.spice` | Connects the blocks and the co-simulated SAR |
 | Calibration logic | `logic/sar.sv` | SAR search: CAL_EN and the reset release synchronised, a two-cycle hold of the first trial, six decisions, CAL_DONE on the last |
 | Real-number model | `model/pa_model.sv` | Output power, phase, H2, H3, input and DC power and PAE against drive, from a table written at each corner |
-| Trim-path model | `model/trim_path.sv` | Replica current against the code, the sense and reference drops, the comparator with its offset, settling and supply ramp, for the logic bench |
+| Trim-path model | `model/trim_path.sv` | Replica current against the code, the sense and reference drops, the comparator with its offset, settling, supply ramp and park, for the logic bench |
 
 ## Pins
 
@@ -60,7 +60,7 @@ The picture is drawn by `make layout-picture`.
 | CLK | input | 1 MHz | Calibration clock |
 | CAL_EN | input | logic | A rising edge starts the calibration; CAL_DONE follows on the tenth CLK edge after the later of CAL_EN and the RST_N release |
 | RST_N | input | logic | Asynchronous reset, active low; hold it low until VDDL is up |
-| CAL_DONE | output | logic | High once the code is final |
+| CAL_DONE | output | logic | High once the code is final; the comparator is parked while it is high |
 
 ## Results
 
@@ -134,7 +134,7 @@ The tests (the measurement scripts, the model's sweep and the logic testbench) r
 make test
 ```
 
-The whole sign-off run, both configurations in `signoff/`, is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, the tx deck held to 3 µs of drive, and the tx and stress decks at half the step, each of which takes about half an hour of one core); `make review-stress-quarter`, outside `make review`, runs stress at a quarter of the step, which needs over two hours of one core. `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
+The whole sign-off run, both configurations in `signoff/`, is `make signoff`, and `bash .ci/run` is what CI runs. `make network` runs the AC deck of the output network at the three capacitor corners, and `make review` runs the design-review decks in `benches/review` (a DAC step, a trim run whose last residue is 0.02 LSB, a trim run with a 1 MΩ reference source, the tx deck held to 3 µs of drive, and the tx and stress decks at half the step, each of which takes about half an hour of one core); `make review-stress-quarter`, outside `make review`, runs stress at a quarter of the step, which needs over two hours of one core. `make review-recal`, also outside it, calibrates at slow_cold, drops CAL_EN after CAL_DONE, raises it again and prints both codes. `doc/design_review.rst` holds the review table with the results of those runs, and `doc/failures.rst` the design failures met on the way.
 
 `make flow` takes the calibration logic through the stock OpenROAD flow and prints its routing violations and its worst slack at the slow and fast corners. `make model` runs the model bench at the typical corner: the model's table, its 281-point drive sweep and the whole macro at the model's peak-PAE drive, about 44 CPU minutes in six ngspice runs, up to three at a time (24 minutes from start to end at tt with other runs on the machine). `make plots RUN="..."` draws the datasheet's plots and its table of rows from the last `make signoff` (install `doc/requirements.txt` first); RUN names that run in each plot.
 
