@@ -7,7 +7,7 @@ bias_step: bias line step response, no carrier
 rsource RFIN 0 50
 rload RFOUT 0 50
 
-xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp bline bline mekra_trap_split
+xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp bline bline park mekra_trap_split
 
 * Draw the largest DC base current that stress reads at slow_hot, once the loop has settled on its code.
 iload bline 0 dc 0 pwl(0 0 10u 0 10.001u 140u)
