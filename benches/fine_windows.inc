@@ -13,7 +13,7 @@
 * may overlap). The edges are smooth because a PWL gate's corners are breakpoints, where ngspice cuts the
 * order and the step: with a 20 ps PWL edge, stress stopped at tt with too small a step in a Q2 finger
 * right at the first window.
-.param settle_gap = 180n
+.param settle_gap = 150n
 .param fw_span = {20/2.44e9}
 .param fw_rise = 0.1n
 .func fwbox(a, b) {0.5*(tanh((time - a + 5*fw_rise)/fw_rise) - tanh((time - b - 5*fw_rise)/fw_rise))}

@@ -49,14 +49,15 @@ CHECK_PLATEAU_S = 600e-9
 # Whole macro calibrated by its own logic, with no drive: CAL_DONE at 10.5 us
 QUIET_MACRO_S = 11e-6
 
-# Drives from which the whole plateau runs at the fine windows' step. At +3 dBm and above, ngspice's default
-# tolerance let the step grow until the Q2 bias network's V_BE-multiplier transistor, turned off as VB2
-# sags, stopped the run with too small a step (tt: 2 to 21 ns after the onsets of +3, +4.5 and +5.5 dBm),
-# and pilots at 6 and 10 f0 over those plateaus left the supply currents between the windows 0.7 to 3 %
-# away from the fine windows' own, so that each window began from a state that the loop (60 ns) had not
-# yet carried to the fine step's, and the windows disagreed by 0.11 % at slow_cold (+4 dBm) and 0.21 % at
-# slow_hot (the check at +5.6 dBm) with the envelope settled.
+# Drives from which a plateau runs at trtol=1 between its fine windows, with the pilot at PILOT_TRTOL1 f0,
+# which trtol=1 resolves with about 130 steps a period, as PILOT_DEFAULT does at the default tolerance. At
+# +3 dBm and above, ngspice's default tolerance let the step grow until the Q2 bias network's V_BE-multiplier
+# transistor, turned off as VB2 sags, stopped the run with too small a step (tt: 2 to 21 ns after the onsets
+# of +3, +4.5 and +5.5 dBm). Those plateaus ran at the fine step throughout until the bias loop lost its slow
+# helper; --fine-throughout runs them so again, for the comparison that the step between the windows rests on.
 FINE_FROM_DBM = 2.0
+PILOT_DEFAULT = 13
+PILOT_TRTOL1 = 5.5
 
 # Quiescent agreement of the macro with the blocks of the table: one code step of Iq is 1 %, and a code
 # step moves the bias line by about 1 mV
@@ -76,17 +77,18 @@ def amplitude(pavs_dbm, source_ohm=transmit.SOURCE_OHM):
     return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (pavs_dbm / 10))
 
 
-def staircase(drives_dbm, start, plateaus):
-    """PWL drive amplitude, the gate of the fine step (the windows, and the whole of each plateau from
-    FINE_FROM_DBM) and the run time of a drive staircase from start; with no drives, a quiescent run to
-    start."""
+def staircase(drives_dbm, start, plateaus, fine_throughout=False):
+    """PWL drive amplitude, the gate of the fine step and the run time of a drive staircase from start, with
+    trtol=1 and its pilot where a drive reaches FINE_FROM_DBM (or the fine step over the whole of such a
+    plateau with fine_throughout); with no drives, a quiescent run to start."""
     points = [(0.0, 0.0), (start, 0.0)]
     boxes = []
     time = start
+    strong = any(drive >= FINE_FROM_DBM for drive in drives_dbm)
     for drive, plateau in zip(drives_dbm, plateaus):
         level = amplitude(drive)
         points.append((time + 1e-9, level))
-        if drive >= FINE_FROM_DBM:
+        if fine_throughout and drive >= FINE_FROM_DBM:
             boxes.append(f"fwbox({time - 1e-9:.12g}, {time + plateau:.12g})")
         time += plateau
         points.append((time, level))
@@ -96,6 +98,10 @@ def staircase(drives_dbm, start, plateaus):
     lines = [f"vamp amp 0 pwl({pwl})",
              "bfwgate fwgate 0 v = " + (" + ".join(boxes) or "0"),
              f".param run_time = {time:.12g}"]
+    if strong and not fine_throughout:
+        lines += [".options trtol=1", f".param pilot_k = {PILOT_TRTOL1}"]
+    else:
+        lines.append(f".param pilot_k = {PILOT_DEFAULT}")
     return "\n".join(lines) + "\n"
 
 
@@ -270,6 +276,8 @@ def main(argv=None):
     signal.signal(signal.SIGTERM, ended)
     parser = argparse.ArgumentParser(description="Model tables, drive sweep and whole-macro check")
     parser.add_argument("--stop-after", choices=("quiet", "table", "sweep"), help="end early while designing")
+    parser.add_argument("--fine-throughout", action="store_true",
+                        help="run the strong plateaus at the fine step throughout, for comparison")
     args = parser.parse_args(argv)
 
     run_dir = os.path.abspath(os.environ.get("SIGNOFF_DIR", "build/model/run"))
@@ -311,7 +319,8 @@ def main(argv=None):
             return report(figures)
 
         # tables from the RF path, the weak staircase and each strong plateau side by side
-        runs = [Run(name, table_deck, staircase(drives, TABLE_DRIVE_START_S, plateaus), header, netlist, run_dir)
+        runs = [Run(name, table_deck, staircase(drives, TABLE_DRIVE_START_S, plateaus, args.fine_throughout), header,
+                    netlist, run_dir)
                 for name, drives, plateaus in TABLE_RUNS]
         results = finish_all(runs)
         rows, steps = [], []
@@ -352,7 +361,8 @@ def main(argv=None):
             return report(figures)
 
         # whole macro as transistors at the model's peak-PAE drive
-        runs = [Run("check", check_deck, staircase((drive,), CHECK_DRIVE_START_S, (CHECK_PLATEAU_S,)), header,
+        runs = [Run("check", check_deck, staircase((drive,), CHECK_DRIVE_START_S, (CHECK_PLATEAU_S,),
+                                                   args.fine_throughout), header,
                     netlist, run_dir)]
         seconds, log = finish_all(runs)[0]
         figures["cpu_check_s"] = seconds

@@ -3,7 +3,7 @@ model check: whole macro at the model's peak-PAE drive
 .include $ROOT/circuits/mekra_trap.spice
 .include $ROOT/benches/supplies.inc
 
-* drive plateau, its measurement windows and the run time, from model.py
+* drive plateau, its measurement windows, the run time, the pilot and the tolerance, from model.py
 .include $RUN/check_drive.inc
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
@@ -13,7 +13,6 @@ rload RFOUT 0 50
 * co-simulated logic would hold the whole run at trtol = 1, about 150 steps a period at +4 dBm.
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
-.param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
 
 * keep only what the search and the record read

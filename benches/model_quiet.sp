@@ -6,7 +6,7 @@ model quiet: whole macro, calibrated by its own logic, with no drive
 .param cal_start = 0.2u
 .include $ROOT/benches/logic_pins.inc
 
-* no drive, the run time and empty gates, from model.py
+* no drive, the run time, empty gates and the pilot, from model.py
 .include $RUN/quiet_drive.inc
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
@@ -14,7 +14,6 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF CLK CAL_EN RST_N CAL_DONE mekra_trap
 
-.param pilot_k = 13
 .include $ROOT/benches/fine_windows.inc
 
 * keep only what the record reads

@@ -6,9 +6,8 @@ powerup: supply ramp, calibration with the logic co-simulated, then transmit
 .param cal_start = 0.2u
 .include $ROOT/benches/logic_pins.inc
 
-* 0 dBm available from 11 us, once the calibration is done, held for three loop time constants
-* of the slowest corner (3 x 60 ns) and a window after the bias has settled
-vamp amp 0 pwl(0 0 11u 0 {11u+1n} {sqrt(0.4)} 12u {sqrt(0.4)})
+* 0 dBm available from 11 us, once the calibration is done, held for 450 ns as a tx plateau is
+vamp amp 0 pwl(0 0 11u 0 {11u+1n} {sqrt(0.4)} 11.45u {sqrt(0.4)})
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
 rload RFOUT 0 50

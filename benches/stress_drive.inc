@@ -1,8 +1,8 @@
 * Stress drive and record
 
-* +6 dBm available from 9 us, held for 750 ns
-* With the collector damper and the stiff Q2 bias, the VDD current at tt still moved 0.19 % between the
-* settled-envelope windows after 450 ns of drive, and held still after 750 ns.
+* +6 dBm available from 9 us, held for 450 ns
+* The envelope settles within 109 ns at fast_hot (2.2 V, 85 C), and a tx plateau of 450 ns holds the
+* slowest corner's 215 ns.
 vamp amp 0 pwl(0 0 9u 0 {9u+1n} {sqrt(0.4*10**0.6)} 10u {sqrt(0.4*10**0.6)})
 bsource src 0 v = v(amp)*sin(2*pi*2.44e9*time)
 rsource src RFIN 50
@@ -13,7 +13,7 @@ rload RFOUT 0 50
 vsense opout bline 0
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp opout bline park mekra_trap_split
 
-.param run_time = 9.751u
+.param run_time = 9.451u
 
 * Fine steps in the two windows that transmit.py reads (fine_windows.inc), and trtol=1 between: at the
 * default tolerance the Q2 bias transistor's self-heating went to NaN at the onset of the drive at tt and

@@ -12,9 +12,9 @@ F0 = 2.44e9
 LOAD_OHM = 50.0
 SOURCE_OHM = 50.0
 WINDOW_PERIODS = 10
-# Slowest loop time constant of the transmit corners: 2.69 MHz of crossover at fast_hot, 85 C and 2.2 V
-# (loop bench), rounded up
-LOOP_TAU_S = 60e-9
+# Slowest loop time constant of the transmit corners: 3.22 MHz of crossover at slow_hot, 85 C (loop bench),
+# rounded up
+LOOP_TAU_S = 50e-9
 
 # Settled-envelope rule between two windows at least three loop time constants apart
 POUT_TOL_DB = 0.05

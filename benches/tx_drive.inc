@@ -1,12 +1,11 @@
 * Transmit drive sweep
 
-* Drive plateaus from 9 us at -5, 0 and +2 dBm available from 50 ohm. Each plateau holds for
-* three loop time constants of the slowest corner (3 x 60 ns) and a window after the bias and the
-* supply currents have settled: the first, from no drive, 450 ns, the others 550 ns, since at
-* slow_cold the logic-rail current and VB2 still moved after 400 ns. The deck sets hold_last, the
-* extra time of the last plateau (zero in the bench).
+* Drive plateaus from 9 us at -5, 0 and +2 dBm available from 50 ohm, 450 ns each. A plateau holds the
+* envelope's settling (186 to 215 ns at slow_hot, 77 to 92 ns at fast_hot), 50 ns of it held, the lead-in
+* and the early window, and three loop time constants of the slowest corner (3 x 50 ns) to the last
+* window. The deck sets hold_last, the extra time of the last plateau (zero in the bench).
 .param p_first = 450n
-.param p_next = 550n
+.param p_next = 450n
 .param a1 = {sqrt(0.4*10**(-0.5))}
 .param a2 = {sqrt(0.4)}
 .param a3 = {sqrt(0.4*10**(0.2))}
@@ -20,7 +19,10 @@ rload RFOUT 0 50
 
 xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp park mekra_trap_analog
 
-* Fine steps where transmit.py reads, the default tolerance between: see fine_windows.inc. At the
+* Fine steps where transmit.py reads, trtol=1 between: see fine_windows.inc. The envelope of the bank
+* current is read between the windows, and at the default tolerance its 10-period means jitter by 0.05 %,
+* the whole of the settling tolerance (slow_hot, +2 dBm), against 0.02 % at trtol=1.
+.options trtol=1 At the
 * default tolerance throughout (about 20 steps a period) Pout reads 0.35 dB and H2 nearly 20 dB off, and
 * at trtol=1 throughout (43 to 90 steps a period) H2 and H3 at tt still read 10 to 23 dB above a run at
 * half that step.

@@ -50,9 +50,17 @@ def test_staircase_levels_and_windows():
     assert ".param run_time = 1.5e-06" in text
     assert "fwbox(1.2e-06 - settle_gap - fw_span, 1.2e-06 - settle_gap)" in text
     assert "fwbox(1.5e-06 - fw_span, 1.5e-06)" in text
-    # only the +4 dBm plateau runs at the fine step throughout
-    assert "fwbox(1.199e-06, 1.5e-06)" in text
-    assert "fwbox(0.999e-06" not in text and "fwbox(9.99e-07" not in text
+    # a run that reaches +4 dBm runs at trtol=1 between its windows, with the pilot that it resolves finely
+    assert "fwbox(1.199e-06, 1.5e-06)" not in text
+    assert ".options trtol=1" in text and ".param pilot_k = 5.5" in text
+    # for the comparison, the +4 dBm plateau alone runs at the fine step throughout
+    fine = model.staircase((-20.0, 4.0), 1e-6, (200e-9, 300e-9), fine_throughout=True)
+    assert "fwbox(1.199e-06, 1.5e-06)" in fine
+    assert "fwbox(0.999e-06" not in fine and "fwbox(9.99e-07" not in fine
+    assert "trtol" not in fine and ".param pilot_k = 13" in fine
+    # a weak staircase keeps the default tolerance
+    weak = model.staircase((-20.0, -6.0), 1e-6, (200e-9, 300e-9))
+    assert "trtol" not in weak and ".param pilot_k = 13" in weak
 
 
 def test_staircase_without_drive_is_quiescent():
