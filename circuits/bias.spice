@@ -27,8 +27,10 @@ xmpc ibias_comp pgate feed_comp vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p
 
 * cut the comparator feed while parked
 * The switch sits in the source, so the drop that it adds at 10 uA takes V_GS from the copy. It is wide for
-* that reason. While it is off, its drain still reaches the grounded comparator diode through the copy.
+* that reason. While it is off, the copy's source is grounded, because through leakage alone it would take
+* milliseconds to settle and an operating point taken from a transient would not find it.
 xmpcs feed_comp park vdd vdd sg13_hv_pmos w=40u l=0.45u ng=4 as=13.6p ad=13.6p ps=82.72u pd=82.72u ; 40u holds the drop near 2 mV at 10 uA, which costs the copy under 2 % of its current
+xmpcg feed_comp park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sinks only the off switch's leakage
 
 * divide the replica collector reference
 xrt vdd vref vss rppd w=1u l=107.4u b=0 ; 28 kohm

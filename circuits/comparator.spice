@@ -39,11 +39,16 @@ xminv2n out third vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.
 xminv2p out third vddl vddl sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS
 
 * park while the macro transmits
-* Grounding the diode turns off every tail and the sink. The gain stage's input is then held at vdd, so
-* its PMOS stays off instead of resting at whatever the leakage of the idle mirror leaves, and its output
-* is held at ground, so both inverters rest and out stays low.
-xmparkb ibias park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; under 50 mV against the whole 10 uA feed, a few fF on the diode
-xmparkf first park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds a node that carries only leakage
-xmparks second park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds a node that carries only leakage
+* Grounding the diode turns off every tail and the sink. Every node that would then carry only leakage
+* is held at a rail instead, so the parked state settles within nanoseconds and an operating point taken
+* from a transient finds it: the tails, the mirror and the gain stage's input at vdd (both pairs and the
+* gain stage's PMOS off) and its output at ground, so both inverters rest and out stays low.
+xmparkd ibias park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; under 25 mV against the whole 10 uA feed, a few fF on the diode
+xmparka taila park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls the tails up against leakage alone
+xmparkb tailb park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmparkc tailc park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmparkm mirror park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmparkf first park_n vdd vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmparko second park vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comparator

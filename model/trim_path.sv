@@ -47,7 +47,7 @@ module trim_path #(
     localparam real SHORT_FAST_TAU = 1000.0 / $ln(SHORT_AT_END / SHORT_AFTER_1US);
     localparam real SHORT_SLOW_TAU = 500.0 / $ln(SHORT_AFTER_1US / SHORT_AFTER_1US5);
 
-    // Comparator out of park, with 0.25 LSB on its input: 70 to 78 ns over the corners
+    // Comparator out of park, with 0.25 LSB on its input: 70 to 72 ns over the corners
     localparam real WAKE_TIME = 100.0;
 
     // rail at tt and update step
