@@ -485,6 +485,45 @@ marked **open**.
        run. The output power at 0 dBm is held instead. **Open**, under drive in signoff/pending.
      - ``signoff sim ... sparam`` at five corners and both temperatures (220 Ω): S21 6.64 to 12.58 dB,
        S11 −19.4 dB or less, μ_min 1.117 to 1.174, bank share 0.047 to 0.075.
+   * - W1
+     - The op-amp's helper takes its gate from the output gate through 200 kΩ into 10 pF, a doublet near
+       70 kHz inside the 3 MHz loop. After 0.14 mA is drawn from the bias line with no carrier, the bank
+       current takes 0.48 to 2.06 µs to stay within 0.05 % of its final value.
+     - serious
+     - One output path. The fold drives a 1:10 PMOS mirror onto the bias line with a 100 µA standing
+       pull-down, the pair has 80 µA tail halves and 4.7 kΩ of degeneration, and the Miller capacitor is
+       45 pF with a 173 Ω nulling resistor. The helper is gone.
+     - ``signoff sim ... bias_step`` (new, row bias_step_settle at 450 ns) at five corners and −40 and
+       85 °C: 131 to 256 ns, against 479 to 2064 ns with the helper. The same bench at four crossings at
+       both temperatures: 141 to 293 ns. ``signoff sim ... loop``: 70.2 to 83.2° at 3.22 to 5.68 MHz.
+       The crossover is over the plan's 5 MHz at three of ten points (signoff/pending, margins).
+   * - W5
+     - Under drive the loop rang with a period of about 100 ns, since the output device's transconductance
+       rose with the rectified base current. With 0.15 mA drawn, the old op-amp's crossover read 9.7 to
+       12.6 MHz with 29.5 to 32.5°.
+     - serious
+     - As W1. The mirror's fixed ratio holds the transconductance, so the crossover does not move with the
+       load (5.08 against 5.06 MHz at fast_hot, 85 °C, with 0.15 mA drawn, scratch copy of the loop bench).
+     - tx prints each step's envelope settling time (row tx_envelope_settle at 450 ns). ``signoff sim ...
+       tx`` (trtol=1 between the windows): 186 to 215 ns at slow_hot and 77 to 92 ns at fast_hot, with no
+       ring. The old op-amp at fast_hot left the 0 and +2 dBm envelopes unsettled at the default step.
+   * - U1
+     - An emitter-follower output needs about 1.75 V of base drive at slow_cold, −40 °C.
+     - serious
+     - The output stays a common-source PMOS.
+     - ``signoff sim ... loop`` at slow_cold, −40 °C: pair margin 1.04 V, tail margin 0.19 V, DAC
+       margin 0.26 V.
+   * - U2
+     - A larger output device lowers the gate pole towards the crossover.
+     - serious
+     - The gate is the diode of the 1:10 mirror, so its impedance is 1/gm of the diode.
+     - Scratch AC run of the op-amp schematic: gate pole 33 to 45 MHz at quiescent and 55 to 71 MHz with
+       0.15 mA drawn, at least 6.5 times the crossover. ``signoff sim ... loop``: 70° or more everywhere.
+   * - U5
+     - 0.05 % within 450 ns from a first deviation of 70 % needs a time constant of 60 ns or less.
+     - minor
+     - The slowest crossover is 3.22 MHz (49 ns), and the windows sit three 50 ns time constants apart.
+     - ``signoff sim ... bias_step``: first deviation 63 to 67 %, settling 131 to 256 ns.
    * - W2
      - After the search the comparator rests at its threshold and toggles under drive. In the 220 Ω version
        the logic-rail current rose from 0.06 to 0.4 µA in the last window of tx's 0 dBm plateau at fast_hot,

@@ -594,3 +594,21 @@ still to follow, so the run could not have ended within CI's two hours. The vers
 the macro. It needs shorter strong table runs before it can land: the fine step only in the windows once
 the bias transistors keep conducting, or fewer strong plateaus, and a +4 dBm plateau long enough for the
 ring at slow_hot.
+
+Envelope read at the default step
+---------------------------------
+The bank current's 10-period envelope, read between the fine windows, sat 0.45 to 1.0 % away from the
+windows' own value at the default tolerance and jittered by 0.05 % (tx, slow_hot, old op-amp), so no step
+could show 0.05 % of settling. At trtol=1 the offset is 0.08 to 0.20 % and the jitter 0.02 %, and the
+settling times agree with a run at the fine step throughout within 3 ns (137, 190 and 176 ns against 138,
+189 and 173 ns). tx now runs at trtol=1 between its windows, with the pilot at 5.5 f0 so the windows keep
+about 130 steps a period, and the envelope is held against its own value before the early window. This
+costs tx about 1.9 times the CPU time of the default step (1191 against 639 CPU s at slow_hot).
+
+Model plateaus at the fine step throughout
+------------------------------------------
+The model's strong plateaus ran at the fine step throughout, because at the default tolerance the Q2
+bias's multiplier stopped the run at the drive onset. At trtol=1 between the windows they run through, and
+at slow_hot the table agrees with the fine step throughout (``model.py --fine-throughout``) within 0.01 dB
+of Pout, 0.5 dB of H2 and H3 and 0.5 % of the DC power, with the +4 and +8 dBm envelopes settled in 232 and
+323 ns against 233 and 327 ns. The two strong runs took 464 and 693 CPU s against 771 and 880 CPU s.

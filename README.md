@@ -114,6 +114,15 @@ sparam 475 s over 10 runs, loop 405 s and idle 36 s. The model's error at its pe
 at tt, 0.0011 dB at slow_cold, 0.257 dB at slow_hot and 0.0003 dB at fast_hot. The datasheet is
 `doc/datasheet.rst`, and the design review's figures are in `doc/design_review.rst`.
 
+The table above predates two changes that have not been through CI yet: the bias op-amp lost its slow
+helper for a single output path (the 1:10 mirror and the 45 pF Miller capacitor), and the comparator is
+parked from CAL_DONE. Two rows of the project's own come with them, bias_step_settle (the bank current within
+0.05 % after a 0.14 mA step drawn from the bias line, 450 ns or less) and tx_envelope_settle (each tx drive
+step's envelope within 0.05 %, 450 ns or less). While designing, `signoff sim` on the extracted core read
+131 to 256 ns for the first at the five corners and both temperature ends, and 77 to 92 ns (fast_hot) and
+186 to 215 ns (slow_hot) for the second; the loop bench read 70.2 to 83.2° of phase margin. tx now runs at
+trtol=1 between its fine windows, and the transmit plateaus are 450 ns long.
+
 At the fifth corner the first input network leaves the bank 3 to 4 % of the available power (sparam's
 bank_share in the same run), which is why function and pout are missed there. The input matches that lift it, and why
 none has landed, are in `doc/failures.rst`.
