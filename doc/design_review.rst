@@ -493,21 +493,25 @@ marked **open**.
      - serious
      - The comparator is parked while CAL_DONE is high. A seventh level shifter takes CAL_DONE to a park
        signal on VDD, which grounds the comparator's bias diode (every tail and the sink off), holds the
-       gain stage's input at VDD and its output at ground (out low), and opens a 40 µm PMOS in the source
-       of the comparator's 10 µA feed in the bias block. A new CAL_EN clears CAL_DONE as its search
-       starts, two cycles before the first decision. The code-search decks raise park with the final code,
-       and the model's RF path sees the comparator parked.
+       tails, the mirror and the gain stage's input at VDD and its output at ground (out low), and opens a
+       40 µm PMOS in the source of the comparator's 10 µA feed in the bias block, whose source node is
+       then grounded. No parked node rests on leakage alone. A first version left those nodes to leakage,
+       which would take milliseconds to settle, and sparam's operating point at tt and 85 °C, taken from
+       the end of its transient, failed with a NaN in a Q2 finger's self-heating. A new CAL_EN clears
+       CAL_DONE as its search starts, two cycles before the first decision. The code-search decks raise
+       park with the final code, and the model's RF path sees the comparator parked.
      - ``signoff sim ... idle --corner tt``: pq 17.374 mW before, 17.277 mW after, idd 3.1578 and
        3.1096 mA, iddl under 1 pA in both. ``signoff sim ... trim`` without mismatch: code 34, Iq
        5.4844 mA, 11 cycles, 0.0086 LSB at slow_cold and code 35, 5.5184 mA, 11 cycles, 0.0083 LSB at
-       fast_hot, before and after. ``signoff sim ... tx --corner fast_hot``: every step settled before and
-       after, iddl within 0.1 nA in both windows of each step, idd 49 µA lower, Pout 8.623 and 8.617 dBm at
-       0 dBm. The landed input network did not toggle the comparator at fast_hot, so this run shows the
-       quiet rail and not the fault. Recalibration deck (``benches/review/recal.sp``) at slow_cold through
-       ``signoff sim`` on a scratch configuration that lists it as a bench: code 34 both times without
-       mismatch, and the same code both times in 15 of 16 samples. In sample 6 the first search ended on
-       33 and the second on 34, because its bit-1 trial read 0.32 and 0.36 mV at the comparator input
-       against a threshold between the two, about 0.01 LSB apart.
+       fast_hot, before and after. ``signoff sim ... sparam --corner tt``: μ_min 1.126 (−40 °C) and
+       1.171 (85 °C), as before. ``signoff sim ... tx --corner fast_hot`` of the first version: every step
+       settled before and after, iddl within 0.1 nA in both windows of each step, idd 49 µA lower, Pout
+       8.623 and 8.617 dBm at 0 dBm. The landed input network did not toggle the comparator at fast_hot,
+       so this run shows the quiet rail and not the fault. Recalibration deck (``benches/review/recal.sp``)
+       at slow_cold through ``signoff sim`` on a scratch configuration that lists it as a bench: the same
+       code both times in 16 of 16 samples. The first version ended on the same code in 15 of 16, and in
+       the other the bit-1 trial read 0.32 and 0.36 mV at the comparator input against a threshold
+       between the two, about 0.01 LSB apart, so one search kept the bit and the other did not.
    * - U7
      - Holding the comparator's output low stops only what the logic sees. The stages on VDD would still
        toggle at the threshold beside the RF path.
@@ -515,7 +519,8 @@ marked **open**.
      - As W2. The stages and their bias are off while parked, as well as the output held low.
      - ``signoff sim ... idle --corner tt``: the VDD current falls by 48 µA, the comparator's 50 µA less
        about 2 µA that the park level shifter draws with its input high. ``make review-recal``: code 34
-       both times, the comparator's output low between the two searches.
+       both times, CAL_DONE low during the second search and the comparator's output low between the
+       two.
 
 Crossings
 ---------
