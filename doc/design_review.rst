@@ -504,12 +504,12 @@ marked **open**.
        3.1096 mA, iddl under 1 pA in both. ``signoff sim ... trim`` without mismatch: code 34, Iq
        5.4844 mA, 11 cycles, 0.0086 LSB at slow_cold and code 35, 5.5184 mA, 11 cycles, 0.0083 LSB at
        fast_hot, before and after. ``signoff sim ... sparam --corner tt``: μ_min 1.126 (−40 °C) and
-       1.171 (85 °C), as before. ``signoff sim ... tx --corner fast_hot`` of the first version: every step
-       settled before and after, iddl within 0.1 nA in both windows of each step, idd 49 µA lower, Pout
-       8.623 and 8.617 dBm at 0 dBm. The landed input network did not toggle the comparator at fast_hot,
+       1.171 (85 °C), as before. ``signoff sim ... tx --corner fast_hot``: every step settled before and
+       after, iddl within 0.1 nA in both windows of each step, idd 49 µA lower, Pout 8.623 and 8.618 dBm
+       at 0 dBm. The landed input network did not toggle the comparator at fast_hot,
        so this run shows the quiet rail and not the fault. Recalibration deck (``benches/review/recal.sp``)
        at slow_cold through ``signoff sim`` on a scratch configuration that lists it as a bench: the same
-       code both times in 16 of 16 samples. The first version ended on the same code in 15 of 16, and in
+       code both times in 16 of 16 samples, and code 34 both times without mismatch. The first version ended on the same code in 15 of 16, and in
        the other the bit-1 trial read 0.32 and 0.36 mV at the comparator input against a threshold
        between the two, about 0.01 LSB apart, so one search kept the bit and the other did not.
    * - U7
