@@ -27,7 +27,7 @@ SUPPLIES = (("icc", "vcc"), ("idd", "vdd"), ("iddl", "vddl"), ("iiref", "viref")
 
 # Settling of the bank current, the collector supply's current through the choke
 SETTLE_TOL_REL = 5e-4
-# A drive step's envelope is read from the step to the lead-in of its early window, at the step that the
+# A drive step's envelope is read from the step to the run-up of its early window, at the step that the
 # deck runs there, and held against its own value at that end: the fine windows read the bank current 0.1
 # to 1 % away from a coarser step between them (tx at slow_hot: 0.45 to 1.0 % at the default tolerance,
 # 0.08 to 0.20 % at trtol=1), a bias of the step and not a motion of the envelope, which the windows' own
@@ -181,7 +181,7 @@ def envelope(time, values, start, stop, periods=WINDOW_PERIODS, f0=F0, per_perio
 
 def envelope_settle(table, start, stop, gap, name="icc", f0=F0):
     """Time after start from which the 10-period envelope of name stays within SETTLE_TOL_REL of its value
-    at the lead-in of the early window, or None where it is not held for ENVELOPE_HOLD_S before that."""
+    at the run-up of the early window, or None where it is not held for ENVELOPE_HOLD_S before that."""
     end = stop - gap - 2 * WINDOW_PERIODS / f0 - ENVELOPE_GUARD_S
     if end - start < WINDOW_PERIODS / f0 + ENVELOPE_HOLD_S:
         return None

@@ -1,7 +1,7 @@
 * Transmit drive sweep
 
 * Drive plateaus from 9 us at -5, 0 and +2 dBm available from 50 ohm, 450 ns each. A plateau holds the
-* envelope's settling (186 to 215 ns at slow_hot, 77 to 92 ns at fast_hot), 50 ns of it held, the lead-in
+* envelope's settling (186 to 215 ns at slow_hot, 77 to 92 ns at fast_hot), 50 ns of it held, the run-up
 * and the early window, and three loop time constants of the slowest corner (3 x 50 ns) to the last
 * window. The deck sets hold_last, the extra time of the last plateau (zero in the bench).
 .param p_first = 450n

@@ -612,3 +612,19 @@ bias's multiplier stopped the run at the drive onset. At trtol=1 between the win
 at slow_hot the table agrees with the fine step throughout (``model.py --fine-throughout``) within 0.01 dB
 of Pout, 0.5 dB of H2 and H3 and 0.5 % of the DC power, with the +4 and +8 dBm envelopes settled in 232 and
 323 ns against 233 and 327 ns. The two strong runs took 464 and 693 CPU s against 771 and 880 CPU s.
+
+Parked comparator left nodes on leakage
+---------------------------------------
+The first parked comparator only grounded its bias diode and its gain stage's output, so its tails, the
+mirror node and the feed's source were left to settle on leakage over milliseconds. sparam's operating
+point at tt and 85 °C, taken from the end of its transient, then failed with a NaN in a Q2 self-heating
+node. Small switches now hold every parked node at a rail, and the same run reads μ_min 1.171 (signoff sim,
+extracted core).
+
+The 3 to 5 MHz crossover of the plan is missed
+----------------------------------------------
+The single-path loop reads 3.22 to 5.68 MHz over the five corners and both temperatures (loop bench,
+extracted core), a spread of about 1.76 against the 1.57 between a 50 ns time constant and 5 MHz, because
+the degeneration resistor and the Miller capacitor move together with the passive corner and the replica's
+gain with temperature. The margin is 70° or more at every point, so the crossover stays above 5 MHz at
+fast_hot and at the fifth corner cold, and is listed in signoff/pending.

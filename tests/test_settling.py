@@ -98,7 +98,7 @@ def test_envelope_ignores_a_step_bias_in_the_windows():
     table = envelope_record([40e-9])
     (start, stop, _), = [step for step in transmit.plateaus(table["time"], table["amp"], 300e-9) if step[2] > 0]
     plain = transmit.envelope_settle(table, start, stop, 180e-9)
-    # the fine windows and their lead-in read 0.5 % apart from the coarser step
+    # the fine windows and their run-up read 0.5 % apart from the coarser step
     windows = table["time"] > stop - 180e-9 - 20 / F0
     table["icc"] = np.where(windows, 1.005 * table["icc"], table["icc"])
     assert transmit.envelope_settle(table, start, stop, 180e-9) == pytest.approx(plain, rel=1e-6)
