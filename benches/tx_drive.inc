@@ -22,10 +22,10 @@ xdut RFIN RFOUT VCC VDD VDDL 0 IREF code0 code1 code2 code3 code4 code5 comp par
 * Fine steps where transmit.py reads, trtol=1 between: see fine_windows.inc. The envelope of the bank
 * current is read between the windows, and at the default tolerance its 10-period means jitter by 0.05 %,
 * the whole of the settling tolerance (slow_hot, +2 dBm), against 0.02 % at trtol=1.
-.options trtol=1 At the
-* default tolerance throughout (about 20 steps a period) Pout reads 0.35 dB and H2 nearly 20 dB off, and
+* At the default tolerance throughout (about 20 steps a period) Pout reads 0.35 dB and H2 nearly 20 dB off, and
 * at trtol=1 throughout (43 to 90 steps a period) H2 and H3 at tt still read 10 to 23 dB above a run at
 * half that step.
+.options trtol=1
 .include $ROOT/benches/fine_windows.inc
 * The windows of the three plateaus, the last at the bench's own stop t3o; a deck that holds the last
 * plateau on (hold_last) gets a second pair of windows at its end.
