@@ -23,7 +23,8 @@ from transmit import MeasureError  # noqa: E402
 
 # Table drives, dense where the stage compresses and PAE peaks, as transistor runs that go side by side: the
 # weak drives as one staircase at the default tolerance, and each strong drive a single plateau of its own
-# from the quiescent point, at the fine step throughout. Each plateau is its settling from the step before,
+# from the quiescent point, at trtol=1 between its fine windows or, at +8 dBm, at the fine step throughout (see
+# FINE_FROM_DBM). Each plateau is its settling from the step before,
 # then three loop time constants between the settled-envelope windows (transmit.py) and the last window.
 # A weak step settles within 250 ns. From no drive, a strong step rings with the bias loop: at slow_hot
 # the supply current read in 10-period windows every 25 ns still swung 0.08 % at 275 ns after the step to
@@ -55,7 +56,12 @@ QUIET_MACRO_S = 11e-6
 # transistor, turned off as VB2 sags, stopped the run with too small a step (tt: 2 to 21 ns after the onsets
 # of +3, +4.5 and +5.5 dBm). Those plateaus ran at the fine step throughout until the bias loop lost its slow
 # helper; --fine-throughout runs them so again, for the comparison that the step between the windows rests on.
+# From FINE_THROUGHOUT_FROM_DBM a plateau still runs at the fine step throughout: the step from no drive to
+# +8 dBm at fast_hot stopped with too small a step 1.3 ns after the onset at trtol=1, and 19 ns after it at
+# the default tolerance between the windows (the Q2 bias's multiplier named, its base at 0.75 V and
+# conducting, VB2 swinging 1.0 to 1.3 V at f0 as Q2 saturates), and ran through at the fine step.
 FINE_FROM_DBM = 2.0
+FINE_THROUGHOUT_FROM_DBM = 6.0
 PILOT_DEFAULT = 13
 PILOT_TRTOL1 = 5.5
 
@@ -80,15 +86,17 @@ def amplitude(pavs_dbm, source_ohm=transmit.SOURCE_OHM):
 def staircase(drives_dbm, start, plateaus, fine_throughout=False):
     """PWL drive amplitude, the gate of the fine step and the run time of a drive staircase from start, with
     trtol=1 and its pilot where a drive reaches FINE_FROM_DBM (or the fine step over the whole of such a
-    plateau with fine_throughout); with no drives, a quiescent run to start."""
+    plateau with fine_throughout), and the fine step over the whole of each plateau from
+    FINE_THROUGHOUT_FROM_DBM; with no drives, a quiescent run to start."""
     points = [(0.0, 0.0), (start, 0.0)]
     boxes = []
     time = start
     strong = any(drive >= FINE_FROM_DBM for drive in drives_dbm)
+    whole = all(drive >= FINE_THROUGHOUT_FROM_DBM for drive in drives_dbm)
     for drive, plateau in zip(drives_dbm, plateaus):
         level = amplitude(drive)
         points.append((time + 1e-9, level))
-        if fine_throughout and drive >= FINE_FROM_DBM:
+        if drive >= FINE_THROUGHOUT_FROM_DBM or (fine_throughout and drive >= FINE_FROM_DBM):
             boxes.append(f"fwbox({time - 1e-9:.12g}, {time + plateau:.12g})")
         time += plateau
         points.append((time, level))
@@ -98,7 +106,7 @@ def staircase(drives_dbm, start, plateaus, fine_throughout=False):
     lines = [f"vamp amp 0 pwl({pwl})",
              "bfwgate fwgate 0 v = " + (" + ".join(boxes) or "0"),
              f".param run_time = {time:.12g}"]
-    if strong and not fine_throughout:
+    if strong and not fine_throughout and not whole:
         lines += [".options trtol=1", f".param pilot_k = {PILOT_TRTOL1}"]
     else:
         lines.append(f".param pilot_k = {PILOT_DEFAULT}")

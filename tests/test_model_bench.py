@@ -63,6 +63,16 @@ def test_staircase_levels_and_windows():
     assert "trtol" not in weak and ".param pilot_k = 13" in weak
 
 
+def test_staircase_at_eight_dbm_runs_fine_throughout():
+    # the +8 dBm plateau from no drive stopped at trtol=1 at fast_hot, so it keeps the fine step throughout
+    text = model.staircase((8.0,), 9e-6, (600e-9,))
+    assert "fwbox(8.999e-06, 9.6e-06)" in text
+    assert "trtol" not in text and ".param pilot_k = 13" in text
+    # a plateau just under the bound keeps trtol=1 between its windows
+    below = model.staircase((5.9,), 9e-6, (600e-9,))
+    assert "fwbox(8.999e-06" not in below and ".options trtol=1" in below
+
+
 def test_staircase_without_drive_is_quiescent():
     text = model.staircase((), 10e-6, ())
     assert "pwl(0 0 1e-05 0)" in text
