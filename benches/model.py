@@ -43,9 +43,8 @@ TABLE_DRIVES_DBM = tuple(drive for _, drives, _ in TABLE_RUNS for drive in drive
 TABLE_DRIVE_START_S = 9e-6
 
 # Whole-macro check: one plateau from no drive once the code is found, as in tx, as long as the table's
-# plateau from no drive at +8 dBm, the largest step that the peak-PAE drive can make
+# plateau from no drive at the first strong drive at or above the peak-PAE drive (check_plateau)
 CHECK_DRIVE_START_S = 9e-6
-CHECK_PLATEAU_S = 600e-9
 
 # Whole macro calibrated by its own logic, with no drive: CAL_DONE at 10.5 us
 QUIET_MACRO_S = 11e-6
@@ -81,6 +80,16 @@ TABLE_COLUMNS = ("pavs_dbm", "pout_dbm", "phase_deg", "h2_dbc", "h3_dbc", "pin_d
 def amplitude(pavs_dbm, source_ohm=transmit.SOURCE_OHM):
     """Peak EMF of a source that makes pavs_dbm available into a matched load."""
     return math.sqrt(8 * source_ohm * 1e-3 * 10 ** (pavs_dbm / 10))
+
+
+def check_plateau(drive_dbm):
+    """Plateau of the whole-macro check: that of the table's run from no drive at the first drive at or
+    above drive_dbm, since a larger step from no drive settles no sooner, or the largest such plateau."""
+    from_rest = sorted((drives[0], plateaus[0]) for _, drives, plateaus in TABLE_RUNS if len(drives) == 1)
+    for table_drive, plateau in from_rest:
+        if drive_dbm <= table_drive + 1e-9:
+            return plateau
+    return from_rest[-1][1]
 
 
 def staircase(drives_dbm, start, plateaus, fine_throughout=False):
@@ -369,7 +378,7 @@ def main(argv=None):
             return report(figures)
 
         # whole macro as transistors at the model's peak-PAE drive
-        runs = [Run("check", check_deck, staircase((drive,), CHECK_DRIVE_START_S, (CHECK_PLATEAU_S,),
+        runs = [Run("check", check_deck, staircase((drive,), CHECK_DRIVE_START_S, (check_plateau(drive),),
                                                    args.fine_throughout), header,
                     netlist, run_dir)]
         seconds, log = finish_all(runs)[0]

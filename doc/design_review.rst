@@ -308,7 +308,8 @@ marked **open**.
      - serious
      - The drive starts 9 µs into each run, 3.5 µs after the search's last code as in tx, with plateaus
        of 250, 450 and 450 ns at −20, −6 and +1 dBm in one staircase, and from no drive 500 ns at +4 dBm
-       and 600 ns at +8 dBm and in the check; every plateau is judged by the settled-envelope rule, and
+       and 600 ns at +8 dBm, and in the check that of the table's run from no drive at the first drive
+       at or above the check's; every plateau is judged by the settled-envelope rule, and
        none that moved prints a figure.
      - CI at commit a0f6b42 (one staircase, 450 and 550 ns at +4 and +8 dBm, a 650 ns check): all 20
        table plateaus and the four checks settled. Before the fine step throughout, ``signoff sim ...

@@ -628,3 +628,26 @@ extracted core), a spread of about 1.76 against the 1.57 between a 50 ns time co
 the degeneration resistor and the Miller capacitor move together with the passive corner and the replica's
 gain with temperature. The margin is 70° or more at every point, so the crossover stays above 5 MHz at
 fast_hot and at the fifth corner cold, and is listed in signoff/pending.
+
+The model's +8 dBm plateau stopped at fast_hot
+----------------------------------------------
+The first sign-off of the single-path loop failed because the model's table run from no drive to +8 dBm
+at fast_hot stopped with too small a step 1.3 ns after the onset, at trtol=1 between its windows, so the
+model's rows had no figure there and the planted fault on the Q2 bias could not be judged. The stop names
+the Q2 bias's multiplier transistor, but its base stayed at 0.75 V and it conducted; VB2 swung 1.0 to
+1.3 V at f0 as Q2 saturated. A copy with that transistor's self-heating off stopped in a core sliver
+instead; a 10 ns drive ramp and 2 pF on the multiplier's base still stopped; the default tolerance between
+the windows stopped 19 ns after the onset. At the fine step throughout the run went through, as it did in
+CI at commit 7f8febb, so that plateau (and a check at +8 dBm) keeps the fine step throughout at every
+corner (signoff sim, extracted core, fast_hot: 855 CPU s for the table run, 1204 CPU s for the check,
+every model row met). The cause, Q2 saturating under a soft VB2, is what the collector clamp and the
+stiffer Q2 feed are for.
+
+tx at trtol=2 and 3 between its windows
+---------------------------------------
+To cut tx's CPU time, the step between its windows was loosened with the pilot raised so the windows kept
+about 135 steps a period. At slow_hot (450 ns plateaus, signoff sim, extracted core) trtol=2 took 820 and
+trtol=3 732 CPU s against 986 at trtol=1, with Pout within 0.001 dB and H2 and H3 within 0.3 dB, but the
+envelope's 10-period means jittered by 0.01 to 0.03 %: at slow_hot the +2 dBm step read 219 ns at trtol=2
+against 187 ns, and at fast_hot trtol=2 read 147 ns at 0 dBm, against 92 ns at trtol=1 with 550 ns plateaus,
+and left the +2 dBm step not held. tx stays at trtol=1 between its windows.

@@ -117,7 +117,15 @@ def test_table_runs_cover_the_drives_in_order():
         # a plateau read at the fine step holds the settling and both windows
         for drive, plateau in zip(run_drives, plateaus):
             assert plateau >= 250e-9 + 180e-9 + 20 / F0 or drive < model.FINE_FROM_DBM
-    assert model.CHECK_PLATEAU_S >= max(p for _, d, ps in model.TABLE_RUNS for p in ps)
+
+
+def test_check_plateau_follows_the_table_run_from_no_drive():
+    # the table's runs from no drive are +4 dBm over 500 ns and +8 dBm over 600 ns
+    assert model.check_plateau(4.0) == pytest.approx(500e-9)
+    assert model.check_plateau(-3.0) == pytest.approx(500e-9)
+    assert model.check_plateau(4.1) == pytest.approx(600e-9)
+    assert model.check_plateau(8.0) == pytest.approx(600e-9)
+    assert model.check_plateau(9.0) == pytest.approx(600e-9)
 
 
 def test_quiescent_means_the_last_window():
