@@ -637,8 +637,10 @@ model's rows had no figure there and the planted fault on the Q2 bias could not 
 the Q2 bias's multiplier transistor, but its base stayed at 0.75 V and it conducted; VB2 swung 1.0 to
 1.3 V at f0 as Q2 saturated. A copy with that transistor's self-heating off stopped in a core sliver
 instead; a 10 ns drive ramp and 2 pF on the multiplier's base still stopped; the default tolerance between
-the windows stopped 19 ns after the onset. At the fine step throughout the run went through, as it did in
-CI at commit 7f8febb, so that plateau (and a check at +8 dBm) keeps the fine step throughout at every
+the windows stopped 19 ns after the onset, and the fine step over the first 100 ns alone, trtol=1 after
+it, stopped 6.6 ns after that; stepping to +8 dBm from a 500 ns +4 dBm plateau in one run at trtol=1
+stopped 16.8 ns after the step. At the fine step throughout the run went through, as it did in CI at
+commit 7f8febb, so that plateau (and a check at +8 dBm) keeps the fine step throughout at every
 corner (signoff sim, extracted core, fast_hot: 855 CPU s for the table run, 1204 CPU s for the check,
 every model row met). The cause, Q2 saturating under a soft VB2, is what the collector clamp and the
 stiffer Q2 feed are for.
@@ -650,4 +652,6 @@ about 135 steps a period. At slow_hot (450 ns plateaus, signoff sim, extracted c
 trtol=3 732 CPU s against 986 at trtol=1, with Pout within 0.001 dB and H2 and H3 within 0.3 dB, but the
 envelope's 10-period means jittered by 0.01 to 0.03 %: at slow_hot the +2 dBm step read 219 ns at trtol=2
 against 187 ns, and at fast_hot trtol=2 read 147 ns at 0 dBm, against 92 ns at trtol=1 with 550 ns plateaus,
-and left the +2 dBm step not held. tx stays at trtol=1 between its windows.
+and left the +2 dBm step not held. tx stays at trtol=1 between its windows. In stress, the pilot at 5.5 f0
+in place of 13 (130 in place of 310 steps a period in the windows) saved 5 % (867 against 914 CPU s at
+fast_hot, 2.2 V, 85 °C) and moved V_CB by 29 mV, so stress keeps its pilot.
