@@ -10,7 +10,7 @@ search trims it once at power-up against your reference current.
 Every figure below names its source. "Transistors" means an ngspice run of the whole macro or of its RF
 path with the drawn core extracted (capacitance only) and the other blocks as schematics, "model" means the
 SystemVerilog real-number model, and the logic figures come from the RTL in Icarus and from the routed
-layout of the calibration logic. The figures are those of the CI sign-off run at commit 7f8febb (``bash .ci/run`` on a clean clone).
+layout of the calibration logic. The figures are those of the CI sign-off run at commit 6d1bc16 (``bash .ci/run`` on a clean clone).
 
 Operation
 ---------
@@ -117,7 +117,9 @@ Electrical characteristics
 --------------------------
 
 Typical is tt (2.0 V, 27 °C). The worst figure is over tt, slow_cold (ss, 1.8 V, −40 °C), slow_hot (ss,
-1.8 V, 85 °C) and fast_hot (ff, 2.2 V, 85 °C), at the temperatures and supplies that a row names.
+1.8 V, 85 °C), fast_hot (ff, 2.2 V, 85 °C) and slow_hot_fast_passives (ss, bipolars wcs, resistors and
+capacitors bcs, 1.8 V, 85 °C), at the temperatures and supplies that a row names; the model's rows run at
+the first four.
 
 .. include:: datasheet_rows.rst
 
@@ -166,14 +168,14 @@ outside the table stops the simulation. You instantiate it with the table of you
 
 The model bench (``python3 benches/model.py``, run by signoff at each corner) writes the table from
 transistor runs of the RF path with its bias feed at −20, −6, +1, +4 and +8 dBm, side by side: a staircase
-of the three weak drives, and each strong drive a single plateau from no drive at the windows' fine step
-throughout. Each drive is held until two windows 180 ns apart agree (the transmit benches'
-settled-envelope rule). Before that it checks that the whole macro calibrates to the same quiescent point
+of the three weak drives, and each strong drive a single plateau from no drive, at trtol=1 between the
+windows at +4 dBm and at the windows' fine step throughout at +8 dBm. Each drive is held until two windows
+150 ns apart agree (the transmit benches' settled-envelope rule). Before that it checks that the whole macro calibrates to the same quiescent point
 as the blocks behind the table, and prints the differences (rows model_quiet_bias and model_quiet_iq). It then sweeps the model over 281
 drives from −20 to +8 dBm, runs the whole macro as transistors at the model's peak-PAE drive, and prints
 the difference of output power there.
 
-.. list-table:: The model against the macro as transistors (model bench, CI at commit 7f8febb)
+.. list-table:: The model against the macro as transistors (model bench, CI at commit 6d1bc16)
    :header-rows: 1
    :widths: 12 12 12 12 10 10 10 12 10
 
@@ -188,51 +190,51 @@ the difference of output power there.
      - CPU s
    * - tt
      - +4.0 (a row)
-     - 15.231
      - 15.229
-     - 0.001
-     - 49.43
-     - 49.38
+     - 15.227
+     - 0.0025
+     - 49.11
+     - 49.11
      - 4.9
-     - 3063
+     - 2939
    * - slow_cold
      - +4.0 (a row)
-     - 14.920
-     - 14.919
-     - 0.001
-     - 49.40
-     - 49.38
+     - 14.911
+     - 14.907
+     - 0.0036
+     - 49.28
+     - 49.32
      - 11.4
-     - 3403
+     - 3405
    * - slow_hot
-     - +5.1 (1.1 dB from a row)
-     - 14.026
-     - 14.283
-     - −0.257
-     - 44.19
-     - 45.95
-     - 9.4
-     - 3044
+     - +5.3 (1.3 dB from a row)
+     - 14.074
+     - 14.336
+     - −0.262
+     - 43.86
+     - 45.79
+     - 9.3
+     - 2673
    * - fast_hot
      - +8.0 (the last row)
-     - 16.603
-     - 16.602
-     - 0.000
-     - 47.51
-     - 47.46
+     - 16.601
+     - 16.601
+     - 0.001
+     - 47.23
+     - 47.23
      - 7.4
-     - 3005
+     - 3029
 
 The limits are 0.5 dB of error and 35° of AM-PM. Before its table, the bench found the macro, calibrated by
-its own logic, at the blocks' quiescent point within 0.02 % of Iq and 0.01 mV of VB2 and the bias line at
+its own logic, at the blocks' quiescent point within 0.002 % of Iq and 0.001 mV of VB2 and the bias line at
 every corner (rows model_quiet_iq and model_quiet_bias).
 
 The agreement is checked at one drive a corner. Where the peak-PAE drive lies on a row of the table, as it
 does at tt, slow_cold and fast_hot, the check compares the macro with the blocks behind that row, and the error between
 rows, where the model interpolates, is not measured. Phase, H2 and H3 are not compared with transistors. Between rows the interpolation is coarse where the
-stage compresses: at 0 dBm of drive, between the rows at −6 and +1 dBm, the model reads 0.09 to 0.19 dB
+stage compresses: at 0 dBm of drive, between the rows at −6 and +1 dBm, the model reads 0.09 to 0.20 dB
 more output power than the tx bench's transistor runs at tt, slow_hot and fast_hot, and 0.51 dB less and
-5.8 points less PAE at slow_cold (the circles on the first plot); at slow_hot, the one corner where the
+5.8 points less PAE at slow_cold (the circles on the first plot; both from CI at commit 6d1bc16); at slow_hot, the one corner where the
 check fell between rows, it reads 0.26 dB low. The tx bench is a separate run, not part of the model's
 agreement row.
 
@@ -242,7 +244,7 @@ Calibration logic
 ``logic/sar.sv`` goes through the stock OpenROAD flow for ihp-sg13g2 (``make flow``) at the 1 MHz clock,
 and is timed at the slow and fast corners, one at a time, with a 5 % derate on cells and nets.
 
-.. list-table:: Calibration logic through the flow (flow bench, CI at commit 7f8febb)
+.. list-table:: Calibration logic through the flow (flow bench, CI at commit 6d1bc16)
    :header-rows: 1
    :widths: 40 20 40
 
@@ -262,5 +264,5 @@ and is timed at the slow and fast corners, one at a time, with a 5 % derate on c
      - 140 × 140 µm
      - 1800 µm² of cells placed, 19 % of the core; the stock power ring sets the size
    * - Flow time
-     - 76 s
+     - 93 s
      - Wall time of the whole flow, synthesis to timing, in that run

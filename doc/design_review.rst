@@ -494,8 +494,8 @@ marked **open**.
      - One output path. The fold drives a 1:10 PMOS mirror onto the bias line with a 100 µA standing
        pull-down, the pair has 80 µA tail halves and 4.7 kΩ of degeneration, and the Miller capacitor is
        45 pF with a 173 Ω nulling resistor. The helper is gone.
-     - ``signoff sim ... bias_step`` (new, row bias_step_settle at 450 ns) at five corners and −40 and
-       85 °C: 131 to 256 ns, against 479 to 2064 ns with the helper. The same bench at four crossings at
+     - bias_step (new, row bias_step_settle at 450 ns) at five corners and −40 and 85 °C: 131 to 256 ns
+       in CI at commit 6d1bc16, against 479 to 2064 ns with the helper (``signoff sim``). The same bench at four crossings at
        both temperatures: 141 to 293 ns. ``signoff sim ... loop``: 70.2 to 83.2° at 3.22 to 5.68 MHz.
        The crossover is over the plan's 5 MHz at three of ten points (signoff/pending, margins).
    * - W5
@@ -505,9 +505,9 @@ marked **open**.
      - serious
      - As W1. The mirror's fixed ratio holds the transconductance, so the crossover does not move with the
        load (5.08 against 5.06 MHz at fast_hot, 85 °C, with 0.15 mA drawn, scratch copy of the loop bench).
-     - tx prints each step's envelope settling time (row tx_envelope_settle at 450 ns). ``signoff sim ...
-       tx`` (trtol=1 between the windows): 186 to 215 ns at slow_hot and 77 to 92 ns at fast_hot, with no
-       ring. The old op-amp at fast_hot left the 0 and +2 dBm envelopes unsettled at the default step.
+     - tx prints each step's envelope settling time (row tx_envelope_settle at 450 ns). CI at commit
+       6d1bc16 (trtol=1 between the windows, 450 ns plateaus): 77 to 212 ns over the five corners, the
+       longest 212 ns at slow_hot, every step settled, with no ring. The old op-amp at fast_hot left the 0 and +2 dBm envelopes unsettled at the default step.
    * - U1
      - An emitter-follower output needs about 1.75 V of base drive at slow_cold, −40 °C.
      - serious

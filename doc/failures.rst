@@ -654,4 +654,7 @@ envelope's 10-period means jittered by 0.01 to 0.03 %: at slow_hot the +2 dBm st
 against 187 ns, and at fast_hot trtol=2 read 147 ns at 0 dBm, against 92 ns at trtol=1 with 550 ns plateaus,
 and left the +2 dBm step not held. tx stays at trtol=1 between its windows. In stress, the pilot at 5.5 f0
 in place of 13 (130 in place of 310 steps a period in the windows) saved 5 % (867 against 914 CPU s at
-fast_hot, 2.2 V, 85 °C) and moved V_CB by 29 mV, so stress keeps its pilot.
+fast_hot, 2.2 V, 85 °C) and moved V_CB by 29 mV, so stress keeps its pilot. The KLU solver in place of
+Sparse read the same figures and saved 4 to 8 % (tx at slow_hot 947 against 986 CPU s, bias_step at tt 44
+against 48 CPU s), too little to offset the kit's warning that it does not yet work for every simulation,
+so the decks keep Sparse.
