@@ -120,8 +120,8 @@ The bias op-amp drives the bias line through one output path, a 1:10 PMOS mirror
 capacitor, and the comparator is parked from CAL_DONE. In the same run every tx drive step's envelope
 settled in 77 to 212 ns (row tx_envelope_settle), the bias line's 0.14 mA step with no carrier settled in
 131 to 256 ns at −40 and 85 °C (row bias_step_settle), and the loop bench read 70.2 to 83.2° of phase
-margin at 3.22 to 5.68 MHz. tx, stress and powerup run at trtol=1 between their fine windows with 450 ns
-plateaus. The datasheet is `doc/datasheet.rst`, and the design review's figures are in
+margin at 3.22 to 5.68 MHz. tx and stress run at trtol=1 between their fine windows and powerup at
+trtol=1 throughout, with 450 ns plateaus. The datasheet is `doc/datasheet.rst`, and the design review's figures are in
 `doc/design_review.rst`.
 
 At the fifth corner the first input network leaves the bank 3 to 4 % of the available power (sparam's
