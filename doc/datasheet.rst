@@ -66,7 +66,9 @@ cycles before its first decision.
    * - CAL_EN
      - input
      - logic
-     - A rising edge starts a search; a held enable runs one search only
+     - A rising edge starts a search; a held enable runs one search only. Sampled on rising CLK edges,
+       so hold it high for more than one CLK period: a pulse that spans no rising CLK edge starts no
+       search
    * - RST_N
      - input
      - logic
@@ -122,6 +124,10 @@ capacitors bcs, 1.8 V, 85 °C), at the temperatures and supplies that a row name
 the first four.
 
 .. include:: datasheet_rows.rst
+
+The pae_peak and pae_peak_typical rows are the highest PAE of the tx bench's steps at −5, 0 and +2 dBm of
+available drive, which lie below the peak: at tt the model bench's transistor run of the whole macro
+reads 49.11 % at +4 dBm (the table of the real-number model section), against the row's 44.53 %.
 
 The collector-base voltage of Q2 at +6 dBm of drive misses its 3.0 V limit at every corner: Q2 saturates
 each cycle, and its bases draw about 1 mA from the Q2 bias. Three attempts are recorded in the design
