@@ -126,8 +126,9 @@ the first four.
 .. include:: datasheet_rows.rst
 
 The pae_peak and pae_peak_typical rows are the highest PAE of the tx bench's steps at −5, 0 and +2 dBm of
-available drive, which lie below the peak: at tt the model bench's transistor run of the whole macro
-reads 49.11 % at +4 dBm (the table of the real-number model section), against the row's 44.53 %.
+available drive, which lie below the peak: at tt the model bench's transistor run of the whole macro, with
+the extracted core, reads 49.11 % at +4 dBm in the same CI run at commit 6d1bc16 (the table of the
+real-number model section), against the row's 44.53 %.
 
 The collector-base voltage of Q2 at +6 dBm of drive misses its 3.0 V limit at every corner: Q2 saturates
 each cycle, and its bases draw about 1 mA from the Q2 bias. Three attempts are recorded in the design
